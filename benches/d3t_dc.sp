@@ -1,0 +1,44 @@
+modulator dc conversion in D3T mode with the stimulus logic in Icarus
+.include modulator_sources.inc
+.include ../netlist/modulator.spice
+
+* analog input idle at the common mode
+vinp inp_src 0 0.9
+rinp inp_src inp 100
+vinn inn_src 0 0.9
+rinn inn_src inn 100
+
+xmod vdd 0 inp inn refp refn clk en test da db dout clk_dig modulator
+
+* logic controls: reset released at 200 ns, run mode, tap 1
+vrst rst_src 0 pwl(0 0 200n 0 202n {vdd})
+vtesten testen_src 0 {vdd}
+vlow low_src 0 0
+vtap0 tap0_src 0 {vdd}
+
+abridge_in [clk_dig rst_src low_src low_src testen_src low_src low_src low_src tap0_src]
++ [clk_d rstn_d shift_d sdi_d testen_d tap3_d tap2_d tap1_d tap0_d] to_logic
+.model to_logic adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p
+
+astimulus [clk_d rstn_d shift_d sdi_d testen_d tap3_d tap2_d tap1_d tap0_d]
++ [test_d da_d db_d sdo_d] stimulus_logic
+.model stimulus_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/d3t/d3t_dc.vvp"]
+
+* logic outputs as cell drivers: 1 ns edges behind 1 kohm
+abridge_out [test_d da_d db_d sdo_d] [test_drv da_drv db_drv sdo_drv] to_analog
+.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+rtestdrv test_drv test 1k
+rdadrv da_drv da 1k
+rdbdrv db_drv db 1k
+csdo sdo_drv 0 10f
+
+.csparam tstop={ten+157*tclk}
+.control
+set num_threads=1
+save v(clk) v(dout)
+* the xspice bridges would otherwise drop trtol to 1 for the whole circuit
+set xtrtol=7
+tran 10n $&tstop 0 50n
+wrdata dout.txt v(clk) v(dout)
+.endc
+.end

@@ -1,0 +1,27 @@
+modulator dc conversion on transistors
+.param vin=0
+.include modulator_sources.inc
+.include ../netlist/modulator.spice
+
+* differential input, 0.9 V common mode, 0.4 V a side at full scale
+vinp inp_src 0 {0.9+0.4*vin}
+rinp inp_src inp 100
+vinn inn_src 0 {0.9-0.4*vin}
+rinn inn_src inn 100
+
+* normal mode: test inputs held low by the tester
+rtest test 0 1k
+rda da 0 1k
+rdb db 0 1k
+
+xmod vdd 0 inp inn refp refn clk en test da db dout clk_dig modulator
+
+* en at 1 us, 12 wake-up cycles, 16 settling cycles, 128 averaged
+.csparam tstop={ten+157*tclk}
+.control
+set num_threads=1
+save v(clk) v(dout)
+tran 10n $&tstop 0 50n
+wrdata dout.txt v(clk) v(dout)
+.endc
+.end

@@ -1,0 +1,171 @@
+ota1 loop gain in integrator1, broken at the Ci1 output plates in both phases
+.include ../netlist/integrator1.spice
+.include ../netlist/integrator2.spice
+
+.param ph2=1 vinj=0 iinj=0
+
+vsup vdd_src 0 {vdd}
+rsup vdd_src vdd 0.5
+vrefp refp_src 0 1.3
+rrefp refp_src refp 50
+vrefn refn_src 0 0.5
+rrefn refn_src refn 50
+ven en_src 0 {vdd}
+ren en_src en 1k
+vinp inp_src 0 0.9
+rinp inp_src inp 100
+vinn inn_src 0 0.9
+rinn inn_src inn 100
+
+* phase and switch gates held at dc, ph2 = 1 for phase 2 and 0 for phase 1
+vph1 ph1 0 {(1-ph2)*vdd}
+vph1b ph1b 0 {ph2*vdd}
+vph2 ph2 0 {ph2*vdd}
+vph2b ph2b 0 {(1-ph2)*vdd}
+rp1 ph1 p1 1k
+rp1d ph1 p1d 1k
+rsin ph1 s_in 1k
+rp1b ph1b p1b 1k
+rp1db ph1b p1db 1k
+rsinb ph1b s_inb 1k
+rp2 ph2 p2 1k
+rp2d ph2 p2d 1k
+rsd1 ph2 s_d1 1k
+rp2b ph2b p2b 1k
+rp2db ph2b p2db 1k
+rsd1b ph2b s_d1b 1k
+
+* normal mode, v = +1, no reset
+rsa1 0 s_a1 1k
+rsa0 0 s_a0 1k
+rsb1 0 s_b1 1k
+rsb0 0 s_b0 1k
+rsd0 0 s_d0 1k
+rrst 0 rst 1k
+rsa1b vdd s_a1b 1k
+rsa0b vdd s_a0b 1k
+rsb1b vdd s_b1b 1k
+rsb0b vdd s_b0b 1k
+rsd0b vdd s_d0b 1k
+rrstb vdd rstb 1k
+
+* probes between the stage 1 outputs and the Ci1 plates
+vtp fb1p y1p dc 0 ac {vinj}
+vtn fb1n y1n dc 0 ac {vinj} 180
+itp 0 fb1p dc 0 ac {iinj}
+itn 0 fb1n dc 0 ac {iinj} 180
+
+xbias en ib1 ib2 vdd 0 bias
+xint1 inp inn refp refn refn y1p y1n fb1p fb1n vg1p vg1n p1 p1b p2 p2b
++ s_in s_inb s_a1 s_a1b s_a0 s_a0b s_b1 s_b1b s_b0 s_b0b
++ s_d1 s_d1b s_d0 s_d0b rst rstb ib1 en vdd 0 integrator1
+xint2 y1p y1n refp refn refn y2p y2n y2p y2n vg2p vg2n
++ p1 p1b p1d p1db p2 p2b p2d p2db s_d1 s_d1b s_d0 s_d0b rst rstb ib2 en vdd 0 integrator2
+xcmp y2p y2n p1 vq vqb vdd 0 comparator
+
+* wire loads as in the modulator
+cw_vg1p vg1p 0 15f
+cw_vg1n vg1n 0 15f
+cw_vg2p vg2p 0 15f
+cw_vg2n vg2n 0 15f
+cw_y1p y1p 0 40f
+cw_y1n y1n 0 40f
+cw_y2p y2p 0 40f
+cw_y2n y2n 0 40f
+
+* bench-only dc paths, open above 100 Hz. The summing nodes go to vcmi through
+* 10 MH, because a resistor of a gigohm lets gate and junction leakage move them.
+* A dc servo holds each floating cmfb node where the switched-capacitor cmfb
+* settles. It reaches the cmfb and cmref nets inside the integrators by their
+* flattened names, so it must follow any rename there.
+ldc1p vg1p refn 10meg
+ldc1n vg1n refn 10meg
+ldc2p vg2p refn 10meg
+ldc2n vg2n refn 10meg
+ecm1 cm1 0 vol='v(xint1.cmref) + (v(y1p) + v(y1n) - v(refp) - v(refn))/2'
+rcm1 cm1 xint1.cmfb 1g
+ecm2 cm2 0 vol='v(xint2.cmref) + (v(y2p) + v(y2n) - v(refp) - v(refn))/2'
+rcm2 cm2 xint2.cmfb 1g
+
+.control
+set num_threads=1
+save y1p y1n fb1p fb1n vtp#branch vtn#branch
+set ok = 1
+
+* output common mode of the operating point, phase 2
+op
+let out_cm_v = (v(y1p) + v(y1n))/2
+echo "out_cm_v = $&out_cm_v"
+
+foreach cfg 2 1
+  if $cfg = 2
+    alterparam ph2 = 1
+  else
+    alterparam ph2 = 0
+  end
+
+  * voltage injection
+  alterparam vinj = 1
+  alterparam iinj = 0
+  reset
+  ac dec 20 10 1g
+  let tv = -(v(y1p) - v(y1n))/(v(fb1p) - v(fb1n))
+  set vplot = $curplot
+
+  * current injection
+  alterparam vinj = 0
+  alterparam iinj = 1
+  reset
+  ac dec 20 10 1g
+  let idiff = i(vtp) - i(vtn)
+  let ti = idiff/(2 - idiff)
+  let tv = {$vplot}.tv
+  let t = (tv*ti - 1)/(tv + ti + 2)
+  let tdb = db(t)
+  let tph = cph(t)*180/pi
+
+  * low-frequency gain, crossover and phase referred to 1 kHz. beta x gbw is
+  * read at 1 MHz, where the loop gain falls at 20 dB per decade.
+  let gain = -1
+  let fu = -1
+  let t1m = -100
+  meas ac gain max tdb from=100 to=2e3
+  meas ac fu when tdb=0 fall=1
+  meas ac t1m find tdb at=1e6
+  if fu > 0
+    meas ac ph1k find tph at=1e3
+    meas ac phu find tph at=fu
+    let pm = 180 + phu - 360*floor((ph1k + 180)/360)
+    let fu_mhz = fu/1e6
+    let bgbw_mhz = 10^(t1m/20)
+    echo "dc_gain_p{$cfg}_db = $&gain"
+    echo "pm_p{$cfg}_deg = $&pm"
+    echo "ugf_p{$cfg}_mhz = $&fu_mhz"
+    echo "beta_gbw_p{$cfg}_mhz = $&bgbw_mhz"
+    set gain_p{$cfg} = "$&gain"
+    set pm_p{$cfg} = "$&pm"
+  else
+    echo "loop gain of phase $cfg never falls through 0 dB"
+    set ok = 0
+  end
+end
+
+* the lower figure of the two phases
+if $ok = 1
+  let gain_p1 = $gain_p1
+  let gain_p2 = $gain_p2
+  let pm_p1 = $pm_p1
+  let pm_p2 = $pm_p2
+  let dc_gain_db = gain_p1
+  if gain_p2 < gain_p1
+    let dc_gain_db = gain_p2
+  end
+  let pm_deg = pm_p1
+  if pm_p2 < pm_p1
+    let pm_deg = pm_p2
+  end
+  echo "dc_gain_db = $&dc_gain_db"
+  echo "pm_deg = $&pm_deg"
+end
+.endc
+.end

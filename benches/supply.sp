@@ -1,0 +1,34 @@
+modulator supply current, power-down and active
+.param ten=20u
+.include modulator_sources.inc
+.include ../netlist/modulator.spice
+
+vinp inp_src 0 0.9
+rinp inp_src inp 100
+vinn inn_src 0 0.9
+rinn inn_src inn 100
+rtest test 0 1k
+rda da 0 1k
+rdb db 0 1k
+
+xmod vdd 0 inp inn refp refn clk en test da db dout clk_dig modulator
+
+* power-down over the ten cycles before the enable, clock running;
+* active over 16 cycles, 14 us after the enable
+.csparam pd_from={ten-10*tclk}
+.csparam pd_to={ten-0.1u}
+.csparam act_from={ten+14u}
+.csparam act_to={ten+14u+16*tclk}
+.csparam tstop={ten+14.2u+16*tclk}
+.control
+set num_threads=1
+save i(vsup)
+tran 10n $&tstop 0 50n
+meas tran pd_avg avg i(vsup) from=$&pd_from to=$&pd_to
+meas tran act_avg avg i(vsup) from=$&act_from to=$&act_to
+let pd_ua = -pd_avg*1e6
+let active_ua = -act_avg*1e6
+echo "pd_ua = $&pd_ua"
+echo "active_ua = $&active_ua"
+.endc
+.end

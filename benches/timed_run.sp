@@ -1,0 +1,24 @@
+modulator 20-cycle run for the cpu-time budget
+.include modulator_sources.inc
+.include ../netlist/modulator.spice
+
+vinp inp_src 0 0.9
+rinp inp_src inp 100
+vinn inn_src 0 0.9
+rinn inn_src inn 100
+rtest test 0 1k
+rda da 0 1k
+rdb db 0 1k
+
+xmod vdd 0 inp inn refp refn clk en test da db dout clk_dig modulator
+
+.csparam tstop={ten+20*tclk}
+.control
+set num_threads=1
+save v(clk) v(dout)
+tran 10n $&tstop 0 50n
+let cycles = 20
+echo "cycles = $&cycles"
+rusage totaltime
+.endc
+.end

@@ -1,0 +1,141 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed by reviewers who had only the
+specification and the plan. A second reading of the plan added five cases (R1 to R5). Each
+row gives the failing case, its severity, the fix or the reason for none, and the test or
+run that covers it. Runs are named by their signoff bench and row.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 34 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - O1/L1
+     - high
+     - Ci1 and Ci2 need 0.4 V of common mode that power-down cannot put there. Without a
+       reset phase with the OTAs running, the summing nodes leak from 0.9 V to 0.5 V by
+       0.81 a cycle and wake-up takes about 13 us.
+     - clkgen holds rst for three cycles after the synchronised enable while the phases
+       and the CMFB run, with the summing nodes on vcmi and the outputs shorted.
+     - wakeup bench (row wake), which reads the output and summing-node common modes of
+       both integrators and the bias at every corner.
+   * - O2/L3
+     - high
+     - sdo taken straight from the register, which has no reset, is unknown after rst_n.
+     - da, db, test and sdo are gated by control bits that rst_n clears asynchronously.
+     - The logic reset test in Icarus (row logic_reset), which comes with the logic bench
+       and is not built yet. It stands in signoff/pending.
+   * - O3/L4
+     - medium
+     - With clk_dig stopped in power-down the register can be loaded only with the
+       modulator running, and d3t_dc would need about 1180 cycles.
+     - clk_dig follows the inverted bench clock while en is low, and the d3t_dc wrapper
+       preloads the register at time zero.
+     - d3t_dc (row d3t_conversion) runs 157 cycles after the enable. The serial load is
+       for the logic bench, not built yet.
+   * - O4
+     - low
+     - With a2 = 0.5 and b2 = 0.25 the second integrator swings 0.37 V a side and clips at
+       ss_cold.
+     - Stage 2 scaled to a2 = 0.25 and b2 = 0.1.
+     - Sizes in integrator2. The model's swing check is not built yet.
+   * - L2/B2
+     - medium
+     - The test mode swings y1 to 1.0 FS at -6 dBFS, and its worst step (u = +1 against
+       v = -1) makes ota1 slew 0.55 V a side.
+     - a1 = 0.2 (Ci1 = 5 pF), Ci2 = 1 pF, ota1 tail sized for the slew.
+     - int1_settle (row int1_settle) steps u = +1 against v = -1 from reset and prints the
+       step (0.4 FS expected) with the settling time, at every corner.
+   * - L5
+     - medium
+     - A transient of the mirror gates during a fast ramp can pass the start-up measure
+       while the beta multiplier falls back to zero current.
+     - The figure is the time after which the current stays within 2% of its final value,
+       and no figure is printed below half the design current.
+     - bias_start (row bias_startup) at ramps of 1 us and 100 us and every corner.
+   * - B1
+     - high
+     - A plain second-order encoding of a 1024-sample sine leaves 0.5e-9 to 6.5e-9 FS² in
+       band, enough to miss the 2 dB row.
+     - The encoder searches start state and sine phase for at most 1e-10 FS² in band.
+     - tests/test_encoder.py prints the in-band error against 1e-10 FS². The model sweep
+       over taps and levels is not built yet.
+   * - B3
+     - medium
+     - The CPU time of a 160-cycle transistor run was unsupported, and CI could run past
+       its budget.
+     - A 20-cycle run at ss_cold is timed before the budget is trusted.
+     - The timed run in the README, and CI's wall time.
+   * - B4
+     - low
+     - The noise budget took quantisation noise at half its simulated value and kT/C at
+       room temperature.
+     - Budget restated at -4 dBFS with 85 C kT/C, stretch margin 3 dB.
+     - Rows sndr_peak and sndr_peak_stretch, which need the model (not built yet).
+   * - B5
+     - medium
+     - A CMFB preset made in power-down is off by up to 0.25 V, and small refresh
+       capacitors need seven cycles, so wake-up reaches 10.8 us.
+     - Refresh capacitors three times the sense capacitors, so a common-mode error falls
+       about fourfold a cycle.
+     - wakeup bench (row wake) at every corner.
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 34 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or state
+     - Covered by
+   * - R1
+     - medium
+     - Joined bottom plates of Cs2 and Cd2 carry no common-mode charge, so nothing pulls
+       the stage-2 summing nodes back to vcmi. One femtocoulomb of net injection a cycle
+       walks them about 0.7 mV a cycle, through all of the headroom in long operation.
+     - Fixed. Each Cd2 is two 0.05 pF halves, one on refp and one on refn in phase 1, so
+       Cd2 carries common-mode charge in both phases and restores the node.
+     - Row vg2_hold of the project (bench vg2_hold), with 1 nA injected into each stage-2
+       summing node.
+   * - R2
+     - medium
+     - ota1 gain and phase margin and the sndr_peak parameters are signed off on the
+       schematic, while the specification asks for the extracted first integrator.
+     - Not built yet. The integrator1 configuration, which comes with the layout, will hold
+       ota1_gain and ota1_pm on the extracted netlist, and the model must fail without it.
+     - Listed in signoff/pending under layout-integrator1.
+   * - R3
+     - high
+     - clk_dig runs in power-down and clocks the 1024 register flip-flops, about 3.6 uA at
+       1.9 V against the 2 uA limit.
+     - The register sits behind a clock gate enabled only by the registered shift and test
+       controls. Open: the kit's Liberty gives sky130_fd_sc_hd__dfxtp_1 27.5 nW of leakage
+       at ff 100 C 1.95 V, about 14 uA for 1024 flip-flops, so the register cannot share
+       VDDA within 2 uA. Its supply domain is still to be chosen.
+     - Listed in signoff/pending as logic-power-down.
+   * - R4
+     - medium
+     - A free choice of sine bin can push the third harmonic out of the 4 kHz band and hide
+       distortion from both SNDR rows.
+     - The encoder's sine defaults to bin 1 (1 kHz), and the model must use bin 1 for both
+       SNDR rows. The model is not built yet.
+     - tests/test_encoder.py at bin 1. The model rows stand in signoff/pending.
+   * - R5
+     - medium
+     - Phase margin measured in phase 2 alone misses phase 1, where the feedback factor is
+       0.94 and the load is the next stage's sampling capacitor.
+     - ota1_loop and ota2_loop break the loop in both phase configurations and print the
+       lower gain and phase margin.
+     - Rows ota1_gain, ota1_pm and ota2_pm at every corner.

@@ -1,0 +1,50 @@
+Design failures
+===============
+
+Each entry gives what failed, the cause and the fix. Figures are schematic simulations.
+
+Transmission gate open at mid-rail
+----------------------------------
+
+The first sw_tg used plain nfet_01v8 (1/0.15) and pfet_01v8 (2/0.15). At ss_cold and 1.7 V
+both devices sit near threshold at 0.9 V, and the gate measured 385 kohm there, which
+would leave the input and Cs2 sampling unsettled. The gate now uses nfet_01v8_lvt 1/0.15
+and pfet_01v8_lvt 2/0.35 (the lvt PMOS has no model under L = 0.35), about 11 kohm at the
+same point.
+
+Output common mode at the rail after enable
+-------------------------------------------
+
+With the OTAs powered down the cmfb node floated, and when the phases started the output
+common mode of both integrators sat at the rail. Power-down now pulls cmfb to the summing
+nodes (held at vcmi by the reset) and the outputs low, so the switched-capacitor CMFB
+starts from a known state and settles within the three reset cycles.
+
+Finger width and model bins
+---------------------------
+
+ngspice picks the sky130 model bin from the total W but evaluates the finger width, so
+devices drawn with nf > 1 and narrow fingers simulated 5 to 12% away from the same
+device with nf = 1, and W = 6.4 nf = 8 L = 2 stopped ngspice with a model error. The OTAs
+and CMFBs use nf = 1. The bias and comparator still use fingers and carry that offset.
+
+Bias current spread
+-------------------
+
+The beta multiplier holds gm rather than current, so ib1 runs from 7.5 uA at ss_cold to
+17 uA at ff_hot against 10 uA at tt. The ota1 tail is therefore about 49 uA at ss_cold,
+under the 60 uA of the slew budget. Settling still meets its row there (see the datasheet),
+so the budget figure is recorded here and not changed.
+
+Comparator decisions flipped by trapezoidal ringing
+---------------------------------------------------
+
+The first whole-modulator runs at tt gave 7.8% FS of error at zero input, 3.5% at +0.5,
+and one mismatch sample stuck at -1. The bitstream at zero input had runs of five and six
+equal bits. The comparator decided against 46 to 80 mV of input in about one cycle in
+five, while the same cell alone, fed through 10 kohm and 1 pF, decided every case
+right. The run's own waveforms showed the cause: the simulator took 0.5 ns steps through
+the latch's regeneration, and the trapezoidal rule rang from step to step (v at +0.09,
+-0.04, +0.03 V) and flipped the latch. Every simulation now uses Gear integration
+(`method=gear` in the configuration's spice options), after which a 30-cycle run at zero
+input made no wrong decision. It runs about twice as long.
