@@ -18,7 +18,9 @@ vtap0 tap0_src 0 {vdd}
 
 abridge_in [clk_dig rst_src low_src low_src testen_src low_src low_src low_src tap0_src]
 + [clk_d rstn_d shift_d sdi_d testen_d tap3_d tap2_d tap1_d tap0_d] to_logic
-.model to_logic adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p
+* one threshold: between two, the bridge passes an unknown state, and Icarus takes both
+* 0 to x and x to 1 as rising edges, which stepped the register twice a cycle
+.model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 
 astimulus [clk_d rstn_d shift_d sdi_d testen_d tap3_d tap2_d tap1_d tap0_d]
 + [test_d da_d db_d sdo_d] stimulus_logic

@@ -48,3 +48,15 @@ the latch's regeneration, and the trapezoidal rule rang from step to step (v at 
 -0.04, +0.03 V) and flipped the latch. Every simulation now uses Gear integration
 (`method=gear` in the configuration's spice options), after which a 30-cycle run at zero
 input made no wrong decision. It runs about twice as long.
+
+Stimulus register stepped twice a cycle in co-simulation
+--------------------------------------------------------
+
+The first d3t_dc run at tt gave a mean of 0.4726 against 0.5 (2.74% FS). The logic
+outputs seen by the modulator ran da = 0 0 1 1 and db = 1, where the stored pattern is
+1 0 1 1 1 1 1 0, while the same wrapper alone in Icarus gave the right sequence. The
+adc_bridge that carries clk_dig into d_cosim had two thresholds (0.3 and 0.7 of vdd) and
+passed an unknown state between them, and Icarus takes both 0 to x and x to 1 as rising
+edges, so the register rotated twice a cycle. The bridge now has one threshold at half
+the supply. A 20 us co-simulation with the bench's sources then gave the sequence that
+Icarus gives alone.
