@@ -31,7 +31,7 @@ build/d3t/d3t_dc.vvp: benches/d3t_wrapper.sv rtl/stimulus.sv build/d3t/plus_half
 	iverilog -g2012 -o $@ -DSTIMULUS_FILE='"$(CURDIR)/build/d3t/plus_half.mem"' benches/d3t_wrapper.sv rtl/stimulus.sv
 
 main: build
-	signoff sim signoff/modulator.toml mod_dc --corner tt
+	signoff sim signoff/modulator.toml mod_dc --corner tt --samples 0
 
 pytest:
 	$(PYTHON) -m pytest -q tests

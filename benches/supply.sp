@@ -1,7 +1,9 @@
 modulator supply current, power-down and active
-.param ten=20u
 .include modulator_sources.inc
 .include ../netlist/modulator.spice
+
+* enable at 20 us, after the shared sources so that this value is the one used
+.param ten=20u
 
 vinp inp_src 0 0.9
 rinp inp_src inp 100

@@ -107,8 +107,9 @@ Second reading
        walks them about 0.7 mV a cycle, through all of the headroom in long operation.
      - Fixed. Each Cd2 is two 0.05 pF halves, one on refp and one on refn in phase 1, so
        Cd2 carries common-mode charge in both phases and restores the node.
-     - Row vg2_hold of the project (bench vg2_hold), with 1 nA injected into each stage-2
-       summing node.
+     - Row vg2_hold of the project (bench vg2_hold, limit 25 mV at tt), with 1 nA injected
+       into each stage-2 summing node for 60 cycles. Without the restoring halves the
+       node would walk about 43 mV in that time.
    * - R2
      - medium
      - ota1 gain and phase margin and the sndr_peak parameters are signed off on the

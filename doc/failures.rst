@@ -60,3 +60,34 @@ passed an unknown state between them, and Icarus takes both 0 to x and x to 1 as
 edges, so the register rotated twice a cycle. The bridge now has one threshold at half
 the supply. A 20 us co-simulation with the bench's sources then gave the sequence that
 Icarus gives alone.
+
+Reset count wrong at ff_hot at the default tolerance
+----------------------------------------------------
+
+At ff_hot, with ngspice's default reltol, the kit flip-flops of clkgen change state on
+their own in simulation. In int1_settle, rst fell at 3.18 us, after one reset cycle
+instead of three (5.13 us at the other corners), and clkgen's own bench lost a phase 1.
+The same int1_settle deck at reltol 1e-4 gave rst at 5.13 us and 30.8 ns of settling
+against 32.3 ns at the default, and clkgen's own bench agreed at 1e-4 and 1e-5. The cause
+is numerical, not the circuit. A tighter reltol for every run costs about 1.6 times the
+CPU time, which would take CI close to its time limit, so the runs still use the default
+and the item stays open in signoff/pending (sim-reltol-ff_hot).
+
+Phase drivers sized for ten times their load
+--------------------------------------------
+
+clkgen first drove p1, p1b, p2 and p2b with two inv_16 cells each and the delayed phases
+with one, sized for an estimated 2 pF of switch gates. Counting the gates in the
+integrator and comparator netlists gives about 150 fF with the wire estimate. The 14 inv_16
+cells were 448 of clkgen's 682 transistors. Each driver is now one inv_4. At tt the
+gap between the phases is 5.7 ns and the delayed phases fall 3.4 ns after the phases,
+inside the 5 to 10 ns and 3 to 5 ns of the plan.
+
+Power-down window read during start-up
+--------------------------------------
+
+The first whole sign-off run gave 22.2 uA of power-down current at ff_hot and 7.4 uA at
+tt. The supply deck set its enable time (.param ten=20u) before including the shared
+bench sources, whose own ten=1u came later and won, so en rose at 1 us and the
+power-down window, which ends at the enable, fell on the first microsecond of start-up.
+The deck now sets ten after the include.
