@@ -79,9 +79,12 @@ Phase drivers sized for ten times their load
 clkgen first drove p1, p1b, p2 and p2b with two inv_16 cells each and the delayed phases
 with one, sized for an estimated 2 pF of switch gates. Counting the gates in the
 integrator and comparator netlists gives about 150 fF with the wire estimate. The 14 inv_16
-cells were 448 of clkgen's 682 transistors. Each driver is now one inv_4. At tt the
-gap between the phases is 5.7 ns and the delayed phases fall 3.4 ns after the phases,
-inside the 5 to 10 ns and 3 to 5 ns of the plan.
+cells were 448 of clkgen's 682 transistors. Each driver is now one inv_4. From 20-cycle
+runs of the whole modulator, the gap between the phases is 7.3 ns at ss_cold, 5.7 ns at
+tt and 4.93 ns at ff_hot, and the delayed phases fall 4.4, 3.4 and 3.0 ns after the
+phases. The plan asks for 5 to 10 ns and 3 to 5 ns, so the gap at ff_hot is 0.07 ns
+short. It stays open in signoff/pending (clkgen-gap-ff_hot) until the delay detectors
+are retuned.
 
 Power-down window read during start-up
 --------------------------------------
