@@ -22,15 +22,25 @@ xmod vdd 0 inp inn refp refn clk en test da db dout clk_dig modulator
 .csparam act_from={ten+14u}
 .csparam act_to={ten+14u+16*tclk}
 .csparam tstop={ten+14.2u+16*tclk}
+.csparam half={vdd/2}
 .control
 set num_threads=1
-save i(vsup)
+save i(vsup) v(en)
 tran 10n $&tstop 0 50n
 meas tran pd_avg avg i(vsup) from=$&pd_from to=$&pd_to
 meas tran act_avg avg i(vsup) from=$&act_from to=$&act_to
-let pd_ua = -pd_avg*1e6
-let active_ua = -act_avg*1e6
-echo "pd_ua = $&pd_ua"
-echo "active_ua = $&active_ua"
+
+* no figure unless the power-down window opens 5 us after start-up or later, and en
+* really is low, then high, over the two windows
+meas tran en_pd max v(en) from=$&pd_from to=$&pd_to
+meas tran en_act min v(en) from=$&act_from to=$&act_to
+if $&pd_from > 5e-6 and en_pd < $&half and en_act > $&half
+  let pd_ua = -pd_avg*1e6
+  let active_ua = -act_avg*1e6
+  echo "pd_ua = $&pd_ua"
+  echo "active_ua = $&active_ua"
+else
+  echo "supply: the power-down window opens before 5 us, or en is not low, then high, over the windows"
+end
 .endc
 .end

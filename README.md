@@ -69,8 +69,8 @@ current during start-up.
 
 The ff_hot transistor figures come from runs at ngspice's default reltol, at which the
 clkgen flip-flops miscount the reset cycles in simulation (signoff/pending,
-sim-reltol-ff_hot). In the first integrator the worst test-mode step moves y1 by 0.320 V
-differential (0.400 FS) at every corner, as designed. ota1's loop gain crosses 0 dB with
+sim-reltol-ff_hot). In the first integrator the worst test-mode step moves y1 by 0.319 to 0.320 V
+differential (0.400 FS by design) at every corner. ota1's loop gain crosses 0 dB with
 beta x GBW of 37 MHz at ss_cold against the 10.6 MHz of the budget, and phase 1 gives the
 lower phase margin at every corner (82.7 to 95.6 degrees against 102.8 to 109.6 in phase 2).
 
