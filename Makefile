@@ -21,17 +21,19 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
 	$(PYTHON) scripts/check_netlist.py $@
 
-d3t: build/d3t/d3t_dc.vvp build/d3t/plus_half.mem
+d3t: build/d3t/d3t_dc.vvp build/d3t/step.mem
 
-build/d3t/plus_half.mem: python/cicselftest/encoder.py
+# da holds register index k in cycle k after the enable, so the step at index 90
+# reaches dout at cycle 92, the centre of the averaged cycles 28 to 155
+build/d3t/step.mem: python/cicselftest/encoder.py
 	@mkdir -p build/d3t
-	$(PYTHON) -m cicselftest.encoder dc 0.5 --out $@
+	$(PYTHON) -m cicselftest.encoder step 0.5 --at 90 --out $@
 
-build/d3t/d3t_dc.vvp: benches/d3t_wrapper.sv rtl/stimulus.sv build/d3t/plus_half.mem
-	iverilog -g2012 -o $@ -DSTIMULUS_FILE='"$(CURDIR)/build/d3t/plus_half.mem"' benches/d3t_wrapper.sv rtl/stimulus.sv
+build/d3t/d3t_dc.vvp: benches/d3t_wrapper.sv rtl/stimulus.sv build/d3t/step.mem
+	iverilog -g2012 -o $@ -DSTIMULUS_FILE='"$(CURDIR)/build/d3t/step.mem"' benches/d3t_wrapper.sv rtl/stimulus.sv
 
 main: build
-	signoff sim signoff/modulator.toml mod_dc --corner tt --samples 0
+	signoff sim signoff/modulator.toml model --corner tt --samples 0 --at vin=0.5
 
 pytest:
 	$(PYTHON) -m pytest -q tests

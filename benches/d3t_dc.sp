@@ -10,13 +10,16 @@ rinn inn_src inn 100
 
 xmod vdd 0 inp inn refp refn clk en test da db dout clk_dig modulator
 
-* logic controls: reset released at 200 ns, run mode, tap 1
-vrst rst_src 0 pwl(0 0 200n 0 202n {vdd})
+* logic controls: reset from 20 to 200 ns, run mode, tap 15
+* reset as a pulse: d_cosim sets its inputs at time zero without an event, so a reset held
+* low from the start never reached the mode flops, and their unknown state rotated the
+* register once on the first clock edge
+vrst rst_src 0 pwl(0 {vdd} 20n {vdd} 22n 0 200n 0 202n {vdd})
 vtesten testen_src 0 {vdd}
 vlow low_src 0 0
-vtap0 tap0_src 0 {vdd}
+vtap tap_src 0 {vdd}
 
-abridge_in [clk_dig rst_src low_src low_src testen_src low_src low_src low_src tap0_src]
+abridge_in [clk_dig rst_src low_src low_src testen_src tap_src tap_src tap_src tap_src]
 + [clk_d rstn_d shift_d sdi_d testen_d tap3_d tap2_d tap1_d tap0_d] to_logic
 * one threshold: between two, the bridge passes an unknown state, and Icarus takes both
 * 0 to x and x to 1 as rising edges, which stepped the register twice a cycle
@@ -37,10 +40,11 @@ csdo sdo_drv 0 10f
 .csparam tstop={ten+157*tclk}
 .control
 set num_threads=1
-save v(clk) v(dout)
+save v(clk) v(dout) v(da) v(db) v(en) v(xmod.rst) v(xmod.p1) v(xmod.p2) v(xmod.p1d) v(xmod.p2d)
 * the xspice bridges would otherwise drop trtol to 1 for the whole circuit
 set xtrtol=7
 tran 10n $&tstop 0 50n
-wrdata dout.txt v(clk) v(dout)
+wrdata d3t.txt v(clk) v(dout) v(da) v(db)
+wrdata phases.txt v(en) v(xmod.rst) v(xmod.p1) v(xmod.p2) v(xmod.p1d) v(xmod.p2d)
 .endc
 .end

@@ -1,6 +1,6 @@
 `timescale 1ns/1ps
 
-// co-simulation wrapper: the stimulus register is preloaded at time zero,
+// co-simulation wrapper: the stimulus register is preloaded as its reset releases,
 // which stands in for the 1024-cycle serial load that the logic bench covers
 module d3t_wrapper (
     input  logic clk,
@@ -32,9 +32,12 @@ module d3t_wrapper (
         .sdo(sdo)
     );
 
-    initial begin
+    initial
         $readmemb(`STIMULUS_FILE, pattern);
+
+    // Load as the reset releases, not at time zero: until the clock-gate latch
+    // first opens, the gated clock is unknown, and an edge from 0 to x rotates the register.
+    always @(posedge rst_n)
         for (int index = 0; index < 1024; index++)
             dut.r[index] = pattern[index];
-    end
 endmodule

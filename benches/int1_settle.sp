@@ -37,6 +37,7 @@ cw_y1n y1n 0 40f
 
 .csparam half={vdd/2}
 .csparam tstop={ten+10*tclk}
+.csparam t_enable={ten}
 .control
 set num_threads=1
 save v(rst) v(p2) v(y1p) v(y1n)
@@ -58,11 +59,19 @@ let band = 1e-3*abs(vfinal - vstart)
 let late = (abs(vd - vfinal) gt band) * time
 meas tran tlast max late from=$&tp2 to=$&tend
 let settle_ns = (tlast - tp2)*1e9
-let step_v = vfinal - vstart
-let step_fs = step_v/0.8
-echo "step_v = $&step_v"
-echo "step_fs = $&step_fs"
-echo "out_cm_v = $&vcm"
-echo "settle_ns = $&settle_ns"
+* no figure unless rst ran exactly three cycles of phase 2 after the enable
+meas tran t_release when v(rst)=$&half fall=1 td=$&t_enable
+meas tran t_third when v(p2)=$&half rise=3 td=$&t_enable
+meas tran t_fourth when v(p2)=$&half rise=4 td=$&t_enable
+if t_third < t_release and t_release < t_fourth
+  let step_v = vfinal - vstart
+  let step_fs = step_v/0.8
+  echo "step_v = $&step_v"
+  echo "step_fs = $&step_fs"
+  echo "out_cm_v = $&vcm"
+  echo "settle_ns = $&settle_ns"
+else
+  echo "reset count: rst did not fall after exactly three phase-2 cycles"
+end
 .endc
 .end

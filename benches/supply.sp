@@ -23,24 +23,29 @@ xmod vdd 0 inp inn refp refn clk en test da db dout clk_dig modulator
 .csparam act_to={ten+14u+16*tclk}
 .csparam tstop={ten+14.2u+16*tclk}
 .csparam half={vdd/2}
+.csparam t_enable={ten}
 .control
 set num_threads=1
-save i(vsup) v(en)
+save i(vsup) v(en) v(xmod.rst) v(xmod.p2)
 tran 10n $&tstop 0 50n
 meas tran pd_avg avg i(vsup) from=$&pd_from to=$&pd_to
 meas tran act_avg avg i(vsup) from=$&act_from to=$&act_to
 
-* no figure unless the power-down window opens 5 us after start-up or later, and en
-* really is low, then high, over the two windows
+* no figure unless the power-down window opens 5 us after start-up or later, en
+* really is low, then high, over the two windows, and rst ran exactly three
+* phase-2 cycles after the enable
 meas tran en_pd max v(en) from=$&pd_from to=$&pd_to
 meas tran en_act min v(en) from=$&act_from to=$&act_to
-if $&pd_from > 5e-6 and en_pd < $&half and en_act > $&half
+meas tran t_release when v(xmod.rst)=$&half fall=1 td=$&t_enable
+meas tran t_third when v(xmod.p2)=$&half rise=3 td=$&t_enable
+meas tran t_fourth when v(xmod.p2)=$&half rise=4 td=$&t_enable
+if $&pd_from > 5e-6 and en_pd < $&half and en_act > $&half and t_third < t_release and t_release < t_fourth
   let pd_ua = -pd_avg*1e6
   let active_ua = -act_avg*1e6
   echo "pd_ua = $&pd_ua"
   echo "active_ua = $&active_ua"
 else
-  echo "supply: the power-down window opens before 5 us, or en is not low, then high, over the windows"
+  echo "supply: the power-down window opens before 5 us, en is not low, then high, over the windows, or the reset count is wrong"
 end
 .endc
 .end

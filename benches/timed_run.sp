@@ -19,6 +19,6 @@ save v(clk) v(dout)
 tran 10n $&tstop 0 50n
 let cycles = 20
 echo "cycles = $&cycles"
-rusage totaltime
+rusage all
 .endc
 .end

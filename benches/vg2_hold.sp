@@ -34,15 +34,24 @@ iinjn 0 vg2n 1n
 * 60 cycles after the reset ends; the node is read at the end of phase 2
 .csparam half={vdd/2}
 .csparam tstop={ten+66*tclk}
+.csparam t_enable={ten}
 .control
 set num_threads=1
-save v(clk) v(vg2p) v(vg2n) v(refn)
+save v(clk) v(vg2p) v(vg2n) v(refn) v(rst) v(p2)
 tran 10n $&tstop 0 50n
 let vcm = (v(vg2p) + v(vg2n))/2 - v(refn)
 meas tran tlast when v(clk)=$&half rise=last
 let tread = tlast - 15e-9
 meas tran offset find vcm at=$&tread
 let vg2_offset_mv = abs(offset)*1e3
-echo "vg2_offset_mv = $&vg2_offset_mv"
+* no figure unless rst ran exactly three cycles of phase 2 after the enable
+meas tran t_release when v(rst)=$&half fall=1 td=$&t_enable
+meas tran t_third when v(p2)=$&half rise=3 td=$&t_enable
+meas tran t_fourth when v(p2)=$&half rise=4 td=$&t_enable
+if t_third < t_release and t_release < t_fourth
+  echo "vg2_offset_mv = $&vg2_offset_mv"
+else
+  echo "reset count: rst did not fall after exactly three phase-2 cycles"
+end
 .endc
 .end

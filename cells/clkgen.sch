@@ -53,12 +53,12 @@ C {devices/lab_pin.sym} 860 150 0 0 {name=l19 lab=start2}
 T {delay detectors} -40 480 0 0 0.3 0.3 {}
 T {each rc node falls to a threshold near the nmos threshold voltage, whose shift with supply and temperature partly cancels the resistor and capacitor corners} -40 510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=R1 W=0.35 L=21 model=res_high_po spiceprefix=X mult=1}
-T {p1 to p1d fall, 3.3 to 4.8 ns over the corners} 40 590 0 0 0.2 0.2 {}
+T {p1 to p1d fall, 3.2 to 4.7 ns over the corners} 40 590 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l20 lab=p1}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l21 lab=p1_rc}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l22 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 600 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-T {100 fF} 240 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 600 0 0 {name=C1 model=cap_mim_m3_1 W=7.4 L=7.4 MF=1 spiceprefix=X}
+T {110 fF} 240 590 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 200 570 0 0 {name=l23 lab=p1_rc}
 C {devices/lab_pin.sym} 200 630 0 0 {name=l24 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -74,12 +74,12 @@ C {devices/lab_pin.sym} 380 800 0 0 {name=l30 lab=p1_rc}
 C {devices/lab_pin.sym} 420 830 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 420 800 0 0 {name=l32 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 0 900 0 0 {name=R2 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
-T {adds to the gap after p1d falls, gap 5.7 to 8.7 ns} 40 890 0 0 0.2 0.2 {}
+T {adds to the gap after p1d falls, gap 5.7 to 8.4 ns} 40 890 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 870 0 0 {name=l33 lab=p1d}
 C {devices/lab_pin.sym} 0 930 0 0 {name=l34 lab=p1d_rc}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l35 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 900 0 0 {name=C2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-T {50 fF} 240 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 900 0 0 {name=C2 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+T {72 fF} 240 890 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 200 870 0 0 {name=l36 lab=p1d_rc}
 C {devices/lab_pin.sym} 200 930 0 0 {name=l37 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 400 900 0 0 {name=M3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -99,7 +99,7 @@ T {as R1} 40 1190 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 1170 0 0 {name=l46 lab=p2}
 C {devices/lab_pin.sym} 0 1230 0 0 {name=l47 lab=p2_rc}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l48 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1200 0 0 {name=C3 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1200 0 0 {name=C3 model=cap_mim_m3_1 W=7.4 L=7.4 MF=1 spiceprefix=X}
 T {as C1} 240 1190 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 200 1170 0 0 {name=l49 lab=p2_rc}
 C {devices/lab_pin.sym} 200 1230 0 0 {name=l50 lab=vss}
@@ -120,7 +120,7 @@ T {as R2} 40 1490 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 1470 0 0 {name=l59 lab=p2d}
 C {devices/lab_pin.sym} 0 1530 0 0 {name=l60 lab=p2d_rc}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l61 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1500 0 0 {name=C4 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1500 0 0 {name=C4 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 T {as C2} 240 1490 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 200 1470 0 0 {name=l62 lab=p2d_rc}
 C {devices/lab_pin.sym} 200 1530 0 0 {name=l63 lab=vss}
@@ -143,85 +143,211 @@ C {sky130_stdcells/nand2b_1.sym} 800 600 0 0 {name=x10 VGND=vss VNB=vss VPB=vdd 
 C {devices/lab_pin.sym} 740 580 0 0 {name=l72 lab=start1}
 C {devices/lab_pin.sym} 740 620 0 0 {name=l73 lab=p1_gone}
 C {devices/lab_pin.sym} 860 600 0 0 {name=l74 lab=p1d_int}
-C {sky130_stdcells/inv_4.sym} 1200 600 0 0 {name=x11 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-T {fanout 7 into the output pair} 1300 590 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1160 600 0 0 {name=l75 lab=start1}
-C {devices/lab_pin.sym} 1240 600 0 0 {name=l76 lab=p1_pre}
-C {sky130_stdcells/inv_16.sym} 1600 600 0 0 {name=x12 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-T {two in parallel, 2 pF in 1.7 ns at ss_cold} 1700 590 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1560 600 0 0 {name=l77 lab=p1_pre}
-C {devices/lab_pin.sym} 1640 600 0 0 {name=l78 lab=p1}
-C {sky130_stdcells/inv_16.sym} 1600 640 0 0 {name=x13 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1560 640 0 0 {name=l79 lab=p1_pre}
-C {devices/lab_pin.sym} 1640 640 0 0 {name=l80 lab=p1}
-C {sky130_stdcells/inv_2.sym} 1200 680 0 0 {name=x14 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1160 680 0 0 {name=l81 lab=start1}
-C {devices/lab_pin.sym} 1240 680 0 0 {name=l82 lab=p1b_pre1}
-C {sky130_stdcells/inv_4.sym} 1600 680 0 0 {name=x15 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1560 680 0 0 {name=l83 lab=p1b_pre1}
-C {devices/lab_pin.sym} 1640 680 0 0 {name=l84 lab=p1b_pre}
-C {sky130_stdcells/inv_16.sym} 2000 680 0 0 {name=x16 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1960 680 0 0 {name=l85 lab=p1b_pre}
-C {devices/lab_pin.sym} 2040 680 0 0 {name=l86 lab=p1b}
-C {sky130_stdcells/inv_16.sym} 2000 720 0 0 {name=x17 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1960 720 0 0 {name=l87 lab=p1b_pre}
-C {devices/lab_pin.sym} 2040 720 0 0 {name=l88 lab=p1b}
-C {sky130_stdcells/inv_2.sym} 1200 760 0 0 {name=x18 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1160 760 0 0 {name=l89 lab=p1d_int}
-C {devices/lab_pin.sym} 1240 760 0 0 {name=l90 lab=p1d_pre}
-C {sky130_stdcells/inv_16.sym} 1600 760 0 0 {name=x19 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-T {1 pF in 1.7 ns at ss_cold} 1700 750 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1560 760 0 0 {name=l91 lab=p1d_pre}
-C {devices/lab_pin.sym} 1640 760 0 0 {name=l92 lab=p1d}
-C {sky130_stdcells/inv_1.sym} 1200 840 0 0 {name=x20 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1160 840 0 0 {name=l93 lab=p1d_int}
-C {devices/lab_pin.sym} 1240 840 0 0 {name=l94 lab=p1db_pre1}
-C {sky130_stdcells/inv_4.sym} 1600 840 0 0 {name=x21 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1560 840 0 0 {name=l95 lab=p1db_pre1}
-C {devices/lab_pin.sym} 1640 840 0 0 {name=l96 lab=p1db_pre}
-C {sky130_stdcells/inv_16.sym} 2000 840 0 0 {name=x22 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1960 840 0 0 {name=l97 lab=p1db_pre}
-C {devices/lab_pin.sym} 2040 840 0 0 {name=l98 lab=p1db}
 C {sky130_stdcells/nand2b_1.sym} 800 1200 0 0 {name=x30 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 740 1180 0 0 {name=l99 lab=start2}
 C {devices/lab_pin.sym} 740 1220 0 0 {name=l100 lab=p2_gone}
 C {devices/lab_pin.sym} 860 1200 0 0 {name=l101 lab=p2d_int}
-C {sky130_stdcells/inv_4.sym} 1200 1200 0 0 {name=x31 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1160 1200 0 0 {name=l102 lab=start2}
-C {devices/lab_pin.sym} 1240 1200 0 0 {name=l103 lab=p2_pre}
-C {sky130_stdcells/inv_16.sym} 1600 1200 0 0 {name=x32 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1560 1200 0 0 {name=l104 lab=p2_pre}
-C {devices/lab_pin.sym} 1640 1200 0 0 {name=l105 lab=p2}
-C {sky130_stdcells/inv_16.sym} 1600 1240 0 0 {name=x33 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1560 1240 0 0 {name=l106 lab=p2_pre}
-C {devices/lab_pin.sym} 1640 1240 0 0 {name=l107 lab=p2}
-C {sky130_stdcells/inv_2.sym} 1200 1280 0 0 {name=x34 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1160 1280 0 0 {name=l108 lab=start2}
-C {devices/lab_pin.sym} 1240 1280 0 0 {name=l109 lab=p2b_pre1}
-C {sky130_stdcells/inv_4.sym} 1600 1280 0 0 {name=x35 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1560 1280 0 0 {name=l110 lab=p2b_pre1}
-C {devices/lab_pin.sym} 1640 1280 0 0 {name=l111 lab=p2b_pre}
-C {sky130_stdcells/inv_16.sym} 2000 1280 0 0 {name=x36 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1960 1280 0 0 {name=l112 lab=p2b_pre}
-C {devices/lab_pin.sym} 2040 1280 0 0 {name=l113 lab=p2b}
-C {sky130_stdcells/inv_16.sym} 2000 1320 0 0 {name=x37 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1960 1320 0 0 {name=l114 lab=p2b_pre}
-C {devices/lab_pin.sym} 2040 1320 0 0 {name=l115 lab=p2b}
-C {sky130_stdcells/inv_2.sym} 1200 1360 0 0 {name=x38 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1160 1360 0 0 {name=l116 lab=p2d_int}
-C {devices/lab_pin.sym} 1240 1360 0 0 {name=l117 lab=p2d_pre}
-C {sky130_stdcells/inv_16.sym} 1600 1360 0 0 {name=x39 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1560 1360 0 0 {name=l118 lab=p2d_pre}
-C {devices/lab_pin.sym} 1640 1360 0 0 {name=l119 lab=p2d}
-C {sky130_stdcells/inv_1.sym} 1200 1440 0 0 {name=x40 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1160 1440 0 0 {name=l120 lab=p2d_int}
-C {devices/lab_pin.sym} 1240 1440 0 0 {name=l121 lab=p2db_pre1}
-C {sky130_stdcells/inv_4.sym} 1600 1440 0 0 {name=x41 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1560 1440 0 0 {name=l122 lab=p2db_pre1}
-C {devices/lab_pin.sym} 1640 1440 0 0 {name=l123 lab=p2db_pre}
-C {sky130_stdcells/inv_16.sym} 2000 1440 0 0 {name=x42 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1960 1440 0 0 {name=l124 lab=p2db_pre}
-C {devices/lab_pin.sym} 2040 1440 0 0 {name=l125 lab=p2db}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=M_p1_1p L=0.15 W=1.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=lb1 lab=start1}
+C {devices/lab_pin.sym} 1220 570 0 0 {name=lb2 lab=vdd}
+C {devices/lab_pin.sym} 1220 600 0 0 {name=lb3 lab=vdd}
+C {devices/lab_pin.sym} 1220 630 0 0 {name=lb4 lab=p1_s1}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 700 0 0 {name=M_p1_1n L=0.15 W=0.65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 700 0 0 {name=lb5 lab=start1}
+C {devices/lab_pin.sym} 1220 670 0 0 {name=lb6 lab=p1_s1}
+C {devices/lab_pin.sym} 1220 700 0 0 {name=lb7 lab=vss}
+C {devices/lab_pin.sym} 1220 730 0 0 {name=lb8 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 600 0 0 {name=M_p1_2p L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {2/0.15 and 4/0.15, about 150 fF of switch gates and wire in under 1 ns} 1540 590 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1480 600 0 0 {name=lb9 lab=p1_s1}
+C {devices/lab_pin.sym} 1520 570 0 0 {name=lb10 lab=vdd}
+C {devices/lab_pin.sym} 1520 600 0 0 {name=lb11 lab=vdd}
+C {devices/lab_pin.sym} 1520 630 0 0 {name=lb12 lab=p1}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 700 0 0 {name=M_p1_2n L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 700 0 0 {name=lb13 lab=p1_s1}
+C {devices/lab_pin.sym} 1520 670 0 0 {name=lb14 lab=p1}
+C {devices/lab_pin.sym} 1520 700 0 0 {name=lb15 lab=vss}
+C {devices/lab_pin.sym} 1520 730 0 0 {name=lb16 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=M_p1b_1p L=0.15 W=1.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 800 0 0 {name=lb17 lab=start1}
+C {devices/lab_pin.sym} 1220 770 0 0 {name=lb18 lab=vdd}
+C {devices/lab_pin.sym} 1220 800 0 0 {name=lb19 lab=vdd}
+C {devices/lab_pin.sym} 1220 830 0 0 {name=lb20 lab=p1b_s1}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=M_p1b_1n L=0.15 W=0.65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 900 0 0 {name=lb21 lab=start1}
+C {devices/lab_pin.sym} 1220 870 0 0 {name=lb22 lab=p1b_s1}
+C {devices/lab_pin.sym} 1220 900 0 0 {name=lb23 lab=vss}
+C {devices/lab_pin.sym} 1220 930 0 0 {name=lb24 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 800 0 0 {name=M_p1b_2p L=0.15 W=1.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 800 0 0 {name=lb25 lab=p1b_s1}
+C {devices/lab_pin.sym} 1520 770 0 0 {name=lb26 lab=vdd}
+C {devices/lab_pin.sym} 1520 800 0 0 {name=lb27 lab=vdd}
+C {devices/lab_pin.sym} 1520 830 0 0 {name=lb28 lab=p1b_s2}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 900 0 0 {name=M_p1b_2n L=0.15 W=0.65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 900 0 0 {name=lb29 lab=p1b_s1}
+C {devices/lab_pin.sym} 1520 870 0 0 {name=lb30 lab=p1b_s2}
+C {devices/lab_pin.sym} 1520 900 0 0 {name=lb31 lab=vss}
+C {devices/lab_pin.sym} 1520 930 0 0 {name=lb32 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 800 0 0 {name=M_p1b_3p L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1780 800 0 0 {name=lb33 lab=p1b_s2}
+C {devices/lab_pin.sym} 1820 770 0 0 {name=lb34 lab=vdd}
+C {devices/lab_pin.sym} 1820 800 0 0 {name=lb35 lab=vdd}
+C {devices/lab_pin.sym} 1820 830 0 0 {name=lb36 lab=p1b}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 900 0 0 {name=M_p1b_3n L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1780 900 0 0 {name=lb37 lab=p1b_s2}
+C {devices/lab_pin.sym} 1820 870 0 0 {name=lb38 lab=p1b}
+C {devices/lab_pin.sym} 1820 900 0 0 {name=lb39 lab=vss}
+C {devices/lab_pin.sym} 1820 930 0 0 {name=lb40 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1000 0 0 {name=M_p1d_1p L=0.15 W=1.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 1000 0 0 {name=lb41 lab=p1d_int}
+C {devices/lab_pin.sym} 1220 970 0 0 {name=lb42 lab=vdd}
+C {devices/lab_pin.sym} 1220 1000 0 0 {name=lb43 lab=vdd}
+C {devices/lab_pin.sym} 1220 1030 0 0 {name=lb44 lab=p1d_s1}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1100 0 0 {name=M_p1d_1n L=0.15 W=0.65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 1100 0 0 {name=lb45 lab=p1d_int}
+C {devices/lab_pin.sym} 1220 1070 0 0 {name=lb46 lab=p1d_s1}
+C {devices/lab_pin.sym} 1220 1100 0 0 {name=lb47 lab=vss}
+C {devices/lab_pin.sym} 1220 1130 0 0 {name=lb48 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1000 0 0 {name=M_p1d_2p L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 1000 0 0 {name=lb49 lab=p1d_s1}
+C {devices/lab_pin.sym} 1520 970 0 0 {name=lb50 lab=vdd}
+C {devices/lab_pin.sym} 1520 1000 0 0 {name=lb51 lab=vdd}
+C {devices/lab_pin.sym} 1520 1030 0 0 {name=lb52 lab=p1d}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1100 0 0 {name=M_p1d_2n L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 1100 0 0 {name=lb53 lab=p1d_s1}
+C {devices/lab_pin.sym} 1520 1070 0 0 {name=lb54 lab=p1d}
+C {devices/lab_pin.sym} 1520 1100 0 0 {name=lb55 lab=vss}
+C {devices/lab_pin.sym} 1520 1130 0 0 {name=lb56 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=M_p1db_1p L=0.15 W=1.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 1200 0 0 {name=lb57 lab=p1d_int}
+C {devices/lab_pin.sym} 1220 1170 0 0 {name=lb58 lab=vdd}
+C {devices/lab_pin.sym} 1220 1200 0 0 {name=lb59 lab=vdd}
+C {devices/lab_pin.sym} 1220 1230 0 0 {name=lb60 lab=p1db_s1}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1300 0 0 {name=M_p1db_1n L=0.15 W=0.65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 1300 0 0 {name=lb61 lab=p1d_int}
+C {devices/lab_pin.sym} 1220 1270 0 0 {name=lb62 lab=p1db_s1}
+C {devices/lab_pin.sym} 1220 1300 0 0 {name=lb63 lab=vss}
+C {devices/lab_pin.sym} 1220 1330 0 0 {name=lb64 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1200 0 0 {name=M_p1db_2p L=0.15 W=1.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 1200 0 0 {name=lb65 lab=p1db_s1}
+C {devices/lab_pin.sym} 1520 1170 0 0 {name=lb66 lab=vdd}
+C {devices/lab_pin.sym} 1520 1200 0 0 {name=lb67 lab=vdd}
+C {devices/lab_pin.sym} 1520 1230 0 0 {name=lb68 lab=p1db_s2}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1300 0 0 {name=M_p1db_2n L=0.15 W=0.65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 1300 0 0 {name=lb69 lab=p1db_s1}
+C {devices/lab_pin.sym} 1520 1270 0 0 {name=lb70 lab=p1db_s2}
+C {devices/lab_pin.sym} 1520 1300 0 0 {name=lb71 lab=vss}
+C {devices/lab_pin.sym} 1520 1330 0 0 {name=lb72 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1200 0 0 {name=M_p1db_3p L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1780 1200 0 0 {name=lb73 lab=p1db_s2}
+C {devices/lab_pin.sym} 1820 1170 0 0 {name=lb74 lab=vdd}
+C {devices/lab_pin.sym} 1820 1200 0 0 {name=lb75 lab=vdd}
+C {devices/lab_pin.sym} 1820 1230 0 0 {name=lb76 lab=p1db}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1300 0 0 {name=M_p1db_3n L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1780 1300 0 0 {name=lb77 lab=p1db_s2}
+C {devices/lab_pin.sym} 1820 1270 0 0 {name=lb78 lab=p1db}
+C {devices/lab_pin.sym} 1820 1300 0 0 {name=lb79 lab=vss}
+C {devices/lab_pin.sym} 1820 1330 0 0 {name=lb80 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1400 0 0 {name=M_p2_1p L=0.15 W=1.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 1400 0 0 {name=lb81 lab=start2}
+C {devices/lab_pin.sym} 1220 1370 0 0 {name=lb82 lab=vdd}
+C {devices/lab_pin.sym} 1220 1400 0 0 {name=lb83 lab=vdd}
+C {devices/lab_pin.sym} 1220 1430 0 0 {name=lb84 lab=p2_s1}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=M_p2_1n L=0.15 W=0.65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 1500 0 0 {name=lb85 lab=start2}
+C {devices/lab_pin.sym} 1220 1470 0 0 {name=lb86 lab=p2_s1}
+C {devices/lab_pin.sym} 1220 1500 0 0 {name=lb87 lab=vss}
+C {devices/lab_pin.sym} 1220 1530 0 0 {name=lb88 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1400 0 0 {name=M_p2_2p L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 1400 0 0 {name=lb89 lab=p2_s1}
+C {devices/lab_pin.sym} 1520 1370 0 0 {name=lb90 lab=vdd}
+C {devices/lab_pin.sym} 1520 1400 0 0 {name=lb91 lab=vdd}
+C {devices/lab_pin.sym} 1520 1430 0 0 {name=lb92 lab=p2}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1500 0 0 {name=M_p2_2n L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 1500 0 0 {name=lb93 lab=p2_s1}
+C {devices/lab_pin.sym} 1520 1470 0 0 {name=lb94 lab=p2}
+C {devices/lab_pin.sym} 1520 1500 0 0 {name=lb95 lab=vss}
+C {devices/lab_pin.sym} 1520 1530 0 0 {name=lb96 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1600 0 0 {name=M_p2b_1p L=0.15 W=1.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 1600 0 0 {name=lb97 lab=start2}
+C {devices/lab_pin.sym} 1220 1570 0 0 {name=lb98 lab=vdd}
+C {devices/lab_pin.sym} 1220 1600 0 0 {name=lb99 lab=vdd}
+C {devices/lab_pin.sym} 1220 1630 0 0 {name=lb100 lab=p2b_s1}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1700 0 0 {name=M_p2b_1n L=0.15 W=0.65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 1700 0 0 {name=lb101 lab=start2}
+C {devices/lab_pin.sym} 1220 1670 0 0 {name=lb102 lab=p2b_s1}
+C {devices/lab_pin.sym} 1220 1700 0 0 {name=lb103 lab=vss}
+C {devices/lab_pin.sym} 1220 1730 0 0 {name=lb104 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1600 0 0 {name=M_p2b_2p L=0.15 W=1.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 1600 0 0 {name=lb105 lab=p2b_s1}
+C {devices/lab_pin.sym} 1520 1570 0 0 {name=lb106 lab=vdd}
+C {devices/lab_pin.sym} 1520 1600 0 0 {name=lb107 lab=vdd}
+C {devices/lab_pin.sym} 1520 1630 0 0 {name=lb108 lab=p2b_s2}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1700 0 0 {name=M_p2b_2n L=0.15 W=0.65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 1700 0 0 {name=lb109 lab=p2b_s1}
+C {devices/lab_pin.sym} 1520 1670 0 0 {name=lb110 lab=p2b_s2}
+C {devices/lab_pin.sym} 1520 1700 0 0 {name=lb111 lab=vss}
+C {devices/lab_pin.sym} 1520 1730 0 0 {name=lb112 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1600 0 0 {name=M_p2b_3p L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1780 1600 0 0 {name=lb113 lab=p2b_s2}
+C {devices/lab_pin.sym} 1820 1570 0 0 {name=lb114 lab=vdd}
+C {devices/lab_pin.sym} 1820 1600 0 0 {name=lb115 lab=vdd}
+C {devices/lab_pin.sym} 1820 1630 0 0 {name=lb116 lab=p2b}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1700 0 0 {name=M_p2b_3n L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1780 1700 0 0 {name=lb117 lab=p2b_s2}
+C {devices/lab_pin.sym} 1820 1670 0 0 {name=lb118 lab=p2b}
+C {devices/lab_pin.sym} 1820 1700 0 0 {name=lb119 lab=vss}
+C {devices/lab_pin.sym} 1820 1730 0 0 {name=lb120 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1800 0 0 {name=M_p2d_1p L=0.15 W=1.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 1800 0 0 {name=lb121 lab=p2d_int}
+C {devices/lab_pin.sym} 1220 1770 0 0 {name=lb122 lab=vdd}
+C {devices/lab_pin.sym} 1220 1800 0 0 {name=lb123 lab=vdd}
+C {devices/lab_pin.sym} 1220 1830 0 0 {name=lb124 lab=p2d_s1}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1900 0 0 {name=M_p2d_1n L=0.15 W=0.65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 1900 0 0 {name=lb125 lab=p2d_int}
+C {devices/lab_pin.sym} 1220 1870 0 0 {name=lb126 lab=p2d_s1}
+C {devices/lab_pin.sym} 1220 1900 0 0 {name=lb127 lab=vss}
+C {devices/lab_pin.sym} 1220 1930 0 0 {name=lb128 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1800 0 0 {name=M_p2d_2p L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 1800 0 0 {name=lb129 lab=p2d_s1}
+C {devices/lab_pin.sym} 1520 1770 0 0 {name=lb130 lab=vdd}
+C {devices/lab_pin.sym} 1520 1800 0 0 {name=lb131 lab=vdd}
+C {devices/lab_pin.sym} 1520 1830 0 0 {name=lb132 lab=p2d}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1900 0 0 {name=M_p2d_2n L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 1900 0 0 {name=lb133 lab=p2d_s1}
+C {devices/lab_pin.sym} 1520 1870 0 0 {name=lb134 lab=p2d}
+C {devices/lab_pin.sym} 1520 1900 0 0 {name=lb135 lab=vss}
+C {devices/lab_pin.sym} 1520 1930 0 0 {name=lb136 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2000 0 0 {name=M_p2db_1p L=0.15 W=1.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 2000 0 0 {name=lb137 lab=p2d_int}
+C {devices/lab_pin.sym} 1220 1970 0 0 {name=lb138 lab=vdd}
+C {devices/lab_pin.sym} 1220 2000 0 0 {name=lb139 lab=vdd}
+C {devices/lab_pin.sym} 1220 2030 0 0 {name=lb140 lab=p2db_s1}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2100 0 0 {name=M_p2db_1n L=0.15 W=0.65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 2100 0 0 {name=lb141 lab=p2d_int}
+C {devices/lab_pin.sym} 1220 2070 0 0 {name=lb142 lab=p2db_s1}
+C {devices/lab_pin.sym} 1220 2100 0 0 {name=lb143 lab=vss}
+C {devices/lab_pin.sym} 1220 2130 0 0 {name=lb144 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 2000 0 0 {name=M_p2db_2p L=0.15 W=1.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 2000 0 0 {name=lb145 lab=p2db_s1}
+C {devices/lab_pin.sym} 1520 1970 0 0 {name=lb146 lab=vdd}
+C {devices/lab_pin.sym} 1520 2000 0 0 {name=lb147 lab=vdd}
+C {devices/lab_pin.sym} 1520 2030 0 0 {name=lb148 lab=p2db_s2}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2100 0 0 {name=M_p2db_2n L=0.15 W=0.65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 2100 0 0 {name=lb149 lab=p2db_s1}
+C {devices/lab_pin.sym} 1520 2070 0 0 {name=lb150 lab=p2db_s2}
+C {devices/lab_pin.sym} 1520 2100 0 0 {name=lb151 lab=vss}
+C {devices/lab_pin.sym} 1520 2130 0 0 {name=lb152 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 2000 0 0 {name=M_p2db_3p L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1780 2000 0 0 {name=lb153 lab=p2db_s2}
+C {devices/lab_pin.sym} 1820 1970 0 0 {name=lb154 lab=vdd}
+C {devices/lab_pin.sym} 1820 2000 0 0 {name=lb155 lab=vdd}
+C {devices/lab_pin.sym} 1820 2030 0 0 {name=lb156 lab=p2db}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2100 0 0 {name=M_p2db_3n L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1780 2100 0 0 {name=lb157 lab=p2db_s2}
+C {devices/lab_pin.sym} 1820 2070 0 0 {name=lb158 lab=p2db}
+C {devices/lab_pin.sym} 1820 2100 0 0 {name=lb159 lab=vss}
+C {devices/lab_pin.sym} 1820 2130 0 0 {name=lb160 lab=vss}
 T {reset count} 2360 -120 0 0 0.3 0.3 {}
 T {three whole cycles of phases run before rst falls at the start of phase 1} 2360 -90 0 0 0.2 0.2 {}
 C {sky130_stdcells/dfrtp_1.sym} 2400 0 0 0 {name=x50 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }

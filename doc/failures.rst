@@ -61,17 +61,26 @@ edges, so the register rotated twice a cycle. The bridge now has one threshold a
 the supply. A 20 us co-simulation with the bench's sources then gave the sequence that
 Icarus gives alone.
 
-Reset count wrong at ff_hot at the default tolerance
-----------------------------------------------------
+Reset count wrong at the default charge tolerance
+-------------------------------------------------
 
-At ff_hot, with ngspice's default reltol, the kit flip-flops of clkgen change state on
-their own in simulation. In int1_settle, rst fell at 3.18 us, after one reset cycle
-instead of three (5.13 us at the other corners), and clkgen's own bench lost a phase 1.
-The same int1_settle deck at reltol 1e-4 gave rst at 5.13 us and 30.8 ns of settling
-against 32.3 ns at the default, and clkgen's own bench agreed at 1e-4 and 1e-5. The cause
-is numerical, not the circuit. A tighter reltol for every run costs about 1.6 times the
-CPU time, which would take CI close to its time limit, so the runs still use the default
-and the item stays open in signoff/pending (sim-reltol-ff_hot).
+At ff_hot, with ngspice's default tolerances, rst fell after one or two reset cycles
+instead of three. The waveforms at the counter's pins showed no glitch and no race on
+its clock. In one run count1 went high 0.3 ns before its own clock edge, with the clock
+low and steady. In another, count2 went high during the bench clock's rising ramp while
+its clock was high and steady. Each time the state flipped within one time step of about
+0.3 ns. The kit's flip-flop netlists carry no junction areas, so their internal nodes
+hold a few femtocoulombs, below the default charge tolerance (chgtol = 1e-14 C), and the
+time-step control never saw them move. Adding 1.5 fF to every internal node of the kit
+flip-flops did not cure it, and neither did the leaner phase drivers.
+
+A sweep on clkgen alone with its phase loads counted right at every corner with
+chgtol = 2e-15 and miscounted at tt and ff_hot with 3e-15. Raising trtol from 7 to 14
+broke the count again even at 5e-16. Every run now uses chgtol = 1e-15 with the default
+trtol, and the wakeup bench holds the reset length to three cycles at every corner (row
+reset_length). The benches that give sign-off figures from a whole-circuit run (model,
+supply, int1_settle, vg2_hold) print no figure when rst does not fall after exactly
+three phase-2 cycles.
 
 Phase drivers sized for ten times their load
 --------------------------------------------
@@ -79,12 +88,13 @@ Phase drivers sized for ten times their load
 clkgen first drove p1, p1b, p2 and p2b with two inv_16 cells each and the delayed phases
 with one, sized for an estimated 2 pF of switch gates. Counting the gates in the
 integrator and comparator netlists gives about 150 fF with the wire estimate. The 14 inv_16
-cells were 448 of clkgen's 682 transistors. Each driver is now one inv_4. From 20-cycle
-runs of the whole modulator, the gap between the phases is 7.3 ns at ss_cold, 5.7 ns at
-tt and 4.93 ns at ff_hot, and the delayed phases fall 4.4, 3.4 and 3.0 ns after the
-phases. The plan asks for 5 to 10 ns and 3 to 5 ns, so the gap at ff_hot is 0.07 ns
-short. It stays open in signoff/pending (clkgen-gap-ff_hot) until the delay detectors
-are retuned.
+cells were 448 of clkgen's 682 transistors. Each phase line is now driven by a chain of
+plain inverters ending in 2/0.15 NMOS and 4/0.15 PMOS, two stages for the true phases and
+three for the complements, which cut clkgen to 234 transistors. With the lighter load the
+non-overlap gap fell to 5.2 ns at ff_hot against the plan's 5 ns, so the capacitors of both
+delay detectors were enlarged (7 to 7.4 um and 5 to 6 um squares). The wakeup bench now
+prints the gaps and the delayed-phase falls at every corner, held by rows of the project's
+own (5 to 10 ns and 3 to 5 ns).
 
 Power-down window read during start-up
 --------------------------------------

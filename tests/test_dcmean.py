@@ -69,12 +69,6 @@ def test_weights_are_symmetric_triangle():
     assert weights[0] == weights[-1] and weights[63] == weights[64] == weights.max()
 
 
-def test_stimulus_mean(tmp_path):
-    stimulus = tmp_path / "stimulus.mem"
-    stimulus.write_text("1\n1\n1\n0\n" * 256)
-    assert dcmean.stimulus_mean(stimulus) == pytest.approx(0.5)
-
-
 def test_short_record_fails(tmp_path, capsys):
     record = tmp_path / "dout.txt"
     write_record(record, second_order(0.0, 100))
@@ -82,12 +76,13 @@ def test_short_record_fails(tmp_path, capsys):
     assert "cycles" in capsys.readouterr().err
 
 
-def test_missing_and_garbled_input_fail(tmp_path, capsys):
+def test_missing_and_garbled_input_fail(tmp_path, capsys, monkeypatch):
     assert dcmean.main(["--record", str(tmp_path / "none.txt"), "--expect", "0"]) == 1
     garbled = tmp_path / "dout.txt"
     garbled.write_text("0 0 0 0\n1e-9 nope 1e-9 0\n")
     assert dcmean.main(["--record", str(garbled), "--expect", "0"]) == 1
-    stimulus = tmp_path / "bad.mem"
-    stimulus.write_text("1\n2\n")
-    assert dcmean.main(["--record", str(garbled), "--stimulus", str(stimulus)]) == 1
+    record = tmp_path / "valid.txt"
+    write_record(record, second_order(0.0, 156))
+    monkeypatch.delenv("SIGNOFF_VIN", raising=False)
+    assert dcmean.main(["--record", str(record)]) == 1
     assert "dcmean:" in capsys.readouterr().err

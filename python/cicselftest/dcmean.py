@@ -51,18 +51,31 @@ def rising_edges(time, wave, threshold):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def bitstream(time, clock, dout, start, cycles):
-    threshold = 0.5 * (clock.max() + clock.min())
+def clock_threshold(clock):
     if clock.max() - clock.min() < 0.5:
         raise RecordError("clock swing under 0.5 V")
-    edges = rising_edges(time, clock, threshold)
+    return 0.5 * (clock.max() + clock.min())
+
+
+def cycle_edges(time, clock, start, cycles):
+    """The first cycles + 1 rising clock edges after start."""
+    edges = rising_edges(time, clock, clock_threshold(clock))
     edges = edges[edges > start]
     if len(edges) < cycles + 1:
         raise RecordError(f"record holds {max(len(edges) - 1, 0)} cycles after the enable, {cycles} needed")
-    edges = edges[: cycles + 1]
-    sample_times = edges[:-1] + 0.75 * np.diff(edges)
-    levels = np.interp(sample_times, time, dout)
-    return np.where(levels > threshold, 1.0, -1.0)
+    return edges[: cycles + 1]
+
+
+def sample_levels(time, wave, edges, fraction):
+    """The wave at `fraction` of each cycle between consecutive edges."""
+    sample_times = edges[:-1] + fraction * np.diff(edges)
+    return np.interp(sample_times, time, wave)
+
+
+def bitstream(time, clock, dout, start, cycles):
+    edges = cycle_edges(time, clock, start, cycles)
+    levels = sample_levels(time, dout, edges, 0.75)
+    return np.where(levels > clock_threshold(clock), 1.0, -1.0)
 
 
 def triangular_weights(length):
@@ -78,40 +91,22 @@ def sinc2_mean(bits, skip, length):
     return float(np.dot(triangular_weights(length), window))
 
 
-def stimulus_mean(path):
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path}: no such stimulus file")
-    bits = []
-    for number, line in enumerate(path.read_text().split(), 1):
-        if line not in ("0", "1"):
-            raise RecordError(f"{path}: entry {number} is {line!r}, not 0 or 1")
-        bits.append(1.0 if line == "1" else -1.0)
-    if not bits:
-        raise RecordError(f"{path}: empty stimulus")
-    return float(np.mean(bits))
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--record", help="wrdata file (default: $SIGNOFF_DIR/dout.txt)")
     parser.add_argument("--enable-us", type=float, default=1.0)
     parser.add_argument("--skip", type=int, default=28, help="cycles before the mean (wake-up and settling)")
     parser.add_argument("--length", type=int, default=128)
-    expected = parser.add_mutually_exclusive_group()
-    expected.add_argument("--expect", type=float, help="expected mean in full-scale units (default: $SIGNOFF_VIN)")
-    expected.add_argument("--stimulus", help="0/1 stimulus file whose mean is the expected value")
+    parser.add_argument("--expect", type=float, help="expected mean in full-scale units (default: $SIGNOFF_VIN)")
     args = parser.parse_args(argv)
 
     try:
-        if args.stimulus:
-            expect = stimulus_mean(args.stimulus)
-        elif args.expect is not None:
+        if args.expect is not None:
             expect = args.expect
         elif "SIGNOFF_VIN" in os.environ:
             expect = float(os.environ["SIGNOFF_VIN"])
         else:
-            raise RecordError("no expected value: give --expect, --stimulus or SIGNOFF_VIN")
+            raise RecordError("no expected value: give --expect or SIGNOFF_VIN")
         record = args.record or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "dout.txt")
         time, clock, dout = read_record(record)
         bits = bitstream(time, clock, dout, args.enable_us * 1e-6, args.skip + args.length)

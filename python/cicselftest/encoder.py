@@ -60,6 +60,14 @@ class DcEncoding(Encoding):
     sinc2_max_error_fs: float
 
 
+@dataclass
+class StepEncoding:
+    bits: np.ndarray
+    ideal: np.ndarray
+    level: float
+    at: int
+
+
 def modulate(signal, previous, before_previous):
     """Run the loop over signal[chain, n]. Return the bits as +-1 and the state ahead of each bit."""
     chains, length = signal.shape
@@ -261,6 +269,22 @@ def encode_dc(level, seed=SEED, chains=CHAINS):
     )
 
 
+def encode_step(level, at):
+    """+level everywhere but the half period from index `at`, which holds -level."""
+    if not np.isfinite(level) or not 0.0 < level < 1.0:
+        raise EncodingError(f"step level {level} is not between 0 and 1 of full scale")
+    if int(at) != at or not 0 <= at < BITS:
+        raise EncodingError(f"step index {at} is not a register index from 0 to {BITS - 1}")
+    at = int(at)
+    ideal = np.full(BITS, level)
+    ideal[(at + np.arange(BITS // 2)) % BITS] = -level
+
+    # the loop runs the period twice and keeps the second, so the pattern wraps without a seam
+    levels, _ = modulate(np.tile(ideal, 2)[None, :], [0.0], [0.0])
+    bits = ((levels[0, BITS:] + 1.0) / 2.0).astype(np.uint8)
+    return StepEncoding(bits=bits, ideal=ideal, level=level, at=at)
+
+
 def write_bits(path, bits):
     with open(path, "w") as handle:
         handle.write("".join(f"{int(bit)}\n" for bit in bits))
@@ -271,7 +295,7 @@ def parse_args(argv):
         prog="python3 -m cicselftest.encoder",
         description="Write a 1024-bit second-order delta-sigma stimulus, one bit a line.",
     )
-    modes = parser.add_subparsers(dest="mode", metavar="{dc,sine}")
+    modes = parser.add_subparsers(dest="mode", metavar="{dc,sine,step}")
     modes.required = True
 
     dc = modes.add_parser("dc", help="constant level")
@@ -281,12 +305,17 @@ def parse_args(argv):
     tone.add_argument("amplitude_dbfs", type=float, help="amplitude in dBFS, 0 for a full-scale sine")
     tone.add_argument("--cycles", type=int, default=1, help="cycles in 1024 samples (default 1)")
 
+    step = modes.add_parser("step", help="square wave, -level for half the register from one index")
+    step.add_argument("level", type=float, help="level in full-scale units, between 0 and 1")
+    step.add_argument("--at", type=int, required=True, help="register index of the step from +level to -level")
+
     for mode in (dc, tone):
-        mode.add_argument("--out", required=True, help="pattern file for $readmemb")
         mode.add_argument("--seed", type=int, default=SEED)
         mode.add_argument("--chains", type=int, default=CHAINS, help=f"loop chains searched (default {CHAINS})")
+    for mode in (dc, tone, step):
+        mode.add_argument("--out", required=True, help="pattern file for $readmemb")
     args = parser.parse_args(argv)
-    if args.chains < 1:
+    if args.mode != "step" and args.chains < 1:
         parser.error("--chains must be at least 1")
     return parser, args
 
@@ -296,6 +325,8 @@ def main(argv=None):
     try:
         if args.mode == "dc":
             result = encode_dc(args.level, args.seed, args.chains)
+        elif args.mode == "step":
+            result = encode_step(args.level, args.at)
         else:
             result = encode_sine(args.amplitude_dbfs, args.cycles, args.seed, args.chains)
     except EncodingError as error:
@@ -307,6 +338,12 @@ def main(argv=None):
         print(f"encoder: cannot write {args.out}: {error.strerror}", file=sys.stderr)
         return 1
 
+    if args.mode == "step":
+        levels = to_levels(result.bits)
+        high = result.ideal > 0.0
+        print(f"high_mean_fs = {np.mean(levels[high]):.6f}")
+        print(f"low_mean_fs = {np.mean(levels[~high]):.6f}")
+        return 0
     if args.mode == "dc":
         print(f"mean_fs = {result.mean_fs:.9f}")
         print(f"sinc2_max_error_fs = {result.sinc2_max_error_fs:.3e}")

@@ -1,5 +1,4 @@
 modulator dc conversion on transistors
-.param vin=0
 .include modulator_sources.inc
 .include ../netlist/modulator.spice
 
@@ -18,10 +17,20 @@ xmod vdd 0 inp inn refp refn clk en test da db dout clk_dig modulator
 
 * en at 1 us, 12 wake-up cycles, 16 settling cycles, 128 averaged
 .csparam tstop={ten+157*tclk}
+.csparam mean_from={ten+29*tclk}
+.csparam mean_to={ten+157*tclk}
 .control
 set num_threads=1
-save v(clk) v(dout)
+save v(clk) v(dout) v(xmod.y1p) v(xmod.y1n) v(en) v(xmod.rst) v(xmod.p1) v(xmod.p2) v(xmod.p1d) v(xmod.p2d)
 tran 10n $&tstop 0 50n
 wrdata dout.txt v(clk) v(dout)
+wrdata phases.txt v(en) v(xmod.rst) v(xmod.p1) v(xmod.p2) v(xmod.p1d) v(xmod.p2d)
+
+* first-integrator output over the averaged cycles, an analog figure beside the bit count
+let y1_diff = v(xmod.y1p) - v(xmod.y1n)
+meas tran y1_mean avg y1_diff from=$&mean_from to=$&mean_to
+let y1_mean_mv = y1_mean*1e3
+echo "y1_mean_mv = $&y1_mean_mv"
+rusage all
 .endc
 .end

@@ -1,0 +1,117 @@
+"""Command bench `model`: the whole modulator on transistors at a DC input.
+
+signoff runs this once for each corner, input and mismatch sample. The deck
+benches/modulator_dc.sp is run behind $SIGNOFF_HEADER and $SIGNOFF_NETLIST in
+$SIGNOFF_DIR, and its bitstream gives the transistor DC error.
+"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from cicselftest import phases
+from cicselftest.dcmean import RecordError, bitstream, read_columns, read_record, sinc2_mean
+
+ROOT = Path(__file__).resolve().parents[2]
+DECK = ROOT / "benches" / "modulator_dc.sp"
+ENABLE_S = 1e-6
+SKIP_CYCLES = 28
+RESET_CYCLES = 3
+MEAN_CYCLES = 128
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; run this through signoff")
+    return value
+
+
+def inline(path, seen=()):
+    """The deck with every .include replaced by its file, read relative to the including file."""
+    path = Path(path).resolve()
+    if path in seen:
+        raise BenchError(f"{path}: included twice")
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file")
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if match:
+            lines.extend(inline(path.parent / match.group(1).strip("\"'"), seen + (path,)))
+        else:
+            lines.append(line)
+    return lines
+
+
+def write_deck(directory, header, netlist):
+    body = inline(DECK)
+    title, rest = body[0], body[1:]
+    if rest and rest[-1].strip().lower() == ".end":
+        rest = rest[:-1]
+    deck = [title, f".include {header}", f".include {netlist}", *rest, ".end"]
+    path = Path(directory) / "modulator_dc.sp"
+    path.write_text("\n".join(deck) + "\n")
+    return path
+
+
+def simulate(deck):
+    log = deck.with_suffix(".log")
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=output, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited {result.returncode}; see {log}")
+    for line in text.splitlines():
+        if re.match(r"\s*error\b", line, re.IGNORECASE) or "timestep too small" in line.lower():
+            raise BenchError(f"ngspice reported: {line.strip()} ({log})")
+    return text
+
+
+def printed(text, name):
+    values = re.findall(rf"^{name} = (\S+)$", text, re.MULTILINE)
+    if len(values) != 1:
+        raise BenchError(f"the deck printed {len(values)} values of {name}, one expected")
+    return float(values[0])
+
+
+def transistor_dc(directory, vin):
+    deck = write_deck(directory, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
+    text = simulate(deck)
+
+    # a miscounted reset means the run did not follow the design's sequence
+    time, waves = read_columns(Path(directory) / "phases.txt", len(phases.SIGNALS))
+    reset_cycles = phases.measure(time, waves)[0]
+    if reset_cycles != RESET_CYCLES:
+        raise BenchError(f"rst stayed high for {reset_cycles} cycles, not {RESET_CYCLES}")
+
+    time, clock, dout = read_record(Path(directory) / "dout.txt")
+    bits = bitstream(time, clock, dout, ENABLE_S, SKIP_CYCLES + MEAN_CYCLES)
+    return sinc2_mean(bits, SKIP_CYCLES, MEAN_CYCLES), printed(text, "y1_mean_mv")
+
+
+def main():
+    try:
+        directory = environment("SIGNOFF_DIR")
+        if "SIGNOFF_VIN" not in os.environ:
+            raise BenchError("no SIGNOFF_VIN: the behavioural model and its SNDR figures are not built yet")
+        vin = float(os.environ["SIGNOFF_VIN"])
+        mean, y1_mean_mv = transistor_dc(directory, vin)
+    except (BenchError, RecordError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    print(f"transistor_mean_fs = {mean:.6f}")
+    print(f"vin_fs = {vin:.6f}")
+    print(f"y1_mean_mv = {y1_mean_mv:.4f}")
+    print(f"transistor_dc_error_pct_fs = {abs(mean - vin) * 100:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,121 @@
+import os
+import stat
+import sys
+from pathlib import Path
+
+import pytest
+
+from cicselftest import modelbench
+
+sys.path.insert(0, str(Path(__file__).parent))
+import test_dcmean  # noqa: E402
+import test_phases  # noqa: E402
+
+
+def fake_simulator(tmp_path, level, reset_cycles=3, printed="y1_mean_mv = 12.5", status=0):
+    """An ngspice stand-in that writes the records a real run would write."""
+    records = tmp_path / "records"
+    records.mkdir()
+    test_dcmean.write_record(records / "dout.txt", test_dcmean.second_order(level, 157))
+    test_phases.write_record(records / "phases.txt", reset_cycles=reset_cycles)
+    script = tmp_path / "bin" / "ngspice"
+    script.parent.mkdir()
+    script.write_text(
+        "#!/bin/sh\n"
+        f"cp {records}/dout.txt {records}/phases.txt .\n"
+        f"echo '{printed}'\n"
+        f"exit {status}\n"
+    )
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    return script.parent
+
+
+@pytest.fixture
+def bench(tmp_path, monkeypatch):
+    run = tmp_path / "run"
+    run.mkdir()
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(run))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    return tmp_path
+
+
+def use(monkeypatch, folder):
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+
+def figures(capsys):
+    out = capsys.readouterr().out
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()}
+
+
+def test_known_input_gives_small_error(bench, monkeypatch, capsys):
+    use(monkeypatch, fake_simulator(bench, 0.5))
+    monkeypatch.setenv("SIGNOFF_VIN", "0.5")
+    assert modelbench.main() == 0
+    values = figures(capsys)
+    assert values["transistor_dc_error_pct_fs"] < 0.3
+    assert values["y1_mean_mv"] == 12.5
+
+
+@pytest.mark.parametrize("vin", ["-0.5", "0.25"])
+def test_wrong_sign_or_half_input_is_caught(bench, monkeypatch, capsys, vin):
+    use(monkeypatch, fake_simulator(bench, 0.5))
+    monkeypatch.setenv("SIGNOFF_VIN", vin)
+    assert modelbench.main() == 0
+    assert figures(capsys)["transistor_dc_error_pct_fs"] > 20
+
+
+@pytest.mark.parametrize("cycles", [2, 4])
+def test_miscounted_reset_fails(bench, monkeypatch, capsys, cycles):
+    use(monkeypatch, fake_simulator(bench, 0.5, reset_cycles=cycles))
+    monkeypatch.setenv("SIGNOFF_VIN", "0.5")
+    assert modelbench.main() == 1
+    assert "rst stayed high" in capsys.readouterr().err
+
+
+def test_simulator_failure_fails(bench, monkeypatch):
+    use(monkeypatch, fake_simulator(bench, 0.5, status=1))
+    monkeypatch.setenv("SIGNOFF_VIN", "0.5")
+    assert modelbench.main() == 1
+
+
+def test_simulator_error_line_fails(bench, monkeypatch):
+    use(monkeypatch, fake_simulator(bench, 0.5, printed="Error: no such vector"))
+    monkeypatch.setenv("SIGNOFF_VIN", "0.5")
+    assert modelbench.main() == 1
+
+
+def test_missing_analog_figure_fails(bench, monkeypatch):
+    use(monkeypatch, fake_simulator(bench, 0.5, printed="y1_mean_mv = "))
+    monkeypatch.setenv("SIGNOFF_VIN", "0.5")
+    assert modelbench.main() == 1
+
+
+def test_without_input_the_bench_fails(bench, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_VIN", raising=False)
+    assert modelbench.main() == 1
+    assert "not built yet" in capsys.readouterr().err
+
+
+def test_outside_signoff_the_bench_fails(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setenv("SIGNOFF_VIN", "0.5")
+    assert modelbench.main() == 1
+
+
+def test_includes_are_read_relative_to_their_file(tmp_path):
+    (tmp_path / "sub").mkdir()
+    (tmp_path / "sub" / "inner.spice").write_text("r1 a b 1k\n")
+    (tmp_path / "sub" / "outer.spice").write_text(".include inner.spice\nr2 b c 1k\n")
+    (tmp_path / "deck.sp").write_text("title\n.include sub/outer.spice\n.end\n")
+    assert modelbench.inline(tmp_path / "deck.sp") == ["title", "r1 a b 1k", "r2 b c 1k", ".end"]
+
+
+def test_missing_include_fails(tmp_path):
+    (tmp_path / "deck.sp").write_text("title\n.include gone.spice\n")
+    with pytest.raises(modelbench.BenchError):
+        modelbench.inline(tmp_path / "deck.sp")
