@@ -140,3 +140,87 @@ Second reading
      - ota1_loop and ota2_loop break the loop in both phase configurations and print the
        lower gain and phase margin.
      - Rows ota1_gain, ota1_pm and ota2_pm at every corner.
+
+Review of the plan changes after the first cut
+----------------------------------------------
+
+The test logic's switched supply and the DC conversion inside the model bench were read
+by one reviewer with the specification and the changed plan. The findings of the first
+cut's own runs are listed with them (F1 to F4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 34 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or state
+     - Covered by
+   * - C1
+     - high
+     - A +0.5 FS stored stream gives both halves of the sinc² window the same bit count,
+       so neither a wrong register sequence nor half B's stimulus switches driven from da
+       moves the d3t_dc figure.
+     - The stored pattern steps from +0.5 to -0.5 FS at the centre of the window with tap
+       15, so the mean is about 0.10 FS with the delay and 0 without. The expected value is
+       the applied stimulus (da + db)/2 over the same window, two cycles earlier.
+     - d3t_dc (row d3t_conversion, and row d3t_sequence of the project, which counts the
+       cycles where da leaves the stored pattern or db is not da delayed by 15). The
+       planted fault half_b_from_da fails row d3t_conversion.
+   * - C2
+     - medium
+     - A loop with 60 dB of gain returns a DC input within about 0.02% FS whatever its
+       parameters, so a model with default or another corner's parameters still agrees.
+     - The model takes no default parameter and fails unless every parameter comes from
+       its own run's characterisation. Not built yet.
+     - Row model_agreement, which stands in signoff/pending with the model.
+   * - C3
+     - medium
+     - No run loaded vdd_test with the register, so a header of a few kilohms would pass
+       every bench.
+     - testpwr's header is sized for the clock-edge charge of the 1024 flip-flops.
+     - The testpwr droop bench (see the README for its state).
+   * - C4
+     - medium
+     - With isolation and clk_dig following test_pwr at once, randomly powered control
+       flip-flops can select test mode on the first clk_dig edge, and swdrv draws
+       crossover current from mid-level inputs while the rail charges.
+     - test_ok from a rail detector opens the isolation, starts clk_dig and releases the
+       logic's reset, and swdrv gates test, da and db with it.
+     - The testpwr power-up bench and the logic reset test (see the README for their
+       state).
+   * - C5
+     - low
+     - Three 9-minute waves of transistor runs leave no room for the model's own
+       characterisation or the layout checks within the CI aim.
+     - The whole CI gets a budget of 200 CPU-minutes, and the cost of a whole-modulator
+       cycle falls to about a third.
+     - CPU time recorded in the README from a clean clone.
+   * - F1
+     - medium
+     - The committed clkgen held twelve inv_16 phase drivers while the failure notes and
+       the recorded gaps described one inv_4 each.
+     - clkgen now drives each phase line through plain inverters sized for the counted
+       load, and the gaps are measured from that circuit.
+     - wakeup bench (rows phase_gap, phase_gap_max, delayed_fall, delayed_fall_max of the
+       project) at every corner.
+   * - F2
+     - low
+     - The non-overlap gap at ff_hot was 4.93 ns against the plan's 5 ns.
+     - Both delay detectors' capacitors were enlarged.
+     - Row phase_gap at every corner.
+   * - F3
+     - high
+     - At ff_hot and ngspice's default tolerances clkgen's reset counter flipped state
+       between clock edges, so rst fell after one cycle and every ff_hot figure of the
+       first cut came from a run whose reset sequence was not the design's.
+     - Every run uses chgtol = 1e-15 C (doc/failures.rst). Benches that give sign-off
+       figures from whole-circuit runs print nothing when the reset count is not three.
+     - Row reset_length of the project at every corner, and the guards in model, supply,
+       int1_settle, vg2_hold and d3t_dc.
+   * - F4
+     - medium
+     - d3t_dc compared only the output's mean with the stored file's mean (case C1).
+     - As C1.
+     - As C1.

@@ -119,3 +119,9 @@ def test_missing_include_fails(tmp_path):
     (tmp_path / "deck.sp").write_text("title\n.include gone.spice\n")
     with pytest.raises(modelbench.BenchError):
         modelbench.inline(tmp_path / "deck.sp")
+
+
+def test_cells_from_signoff_replace_the_deck_copies():
+    lines = [".subckt integrator1 a b", "r1 a b 1k", ".ends integrator1", ".subckt modulator a", "x1 a a integrator1", ".ends"]
+    assert modelbench.without(lines, {"integrator1"}) == [".subckt modulator a", "x1 a a integrator1", ".ends"]
+    assert modelbench.subcircuits(lines) == {"integrator1", "modulator"}

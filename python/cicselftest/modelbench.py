@@ -49,8 +49,26 @@ def inline(path, seen=()):
     return lines
 
 
+def subcircuits(lines):
+    return {line.split()[1].lower() for line in lines if re.match(r"\s*\.subckt\s", line, re.IGNORECASE)}
+
+
+def without(lines, names):
+    """The lines less the .subckt blocks named, which signoff's netlist supplies."""
+    kept, skipping = [], False
+    for line in lines:
+        if re.match(r"\s*\.subckt\s", line, re.IGNORECASE) and line.split()[1].lower() in names:
+            skipping = True
+        elif not skipping:
+            kept.append(line)
+        elif re.match(r"\s*\.ends\b", line, re.IGNORECASE):
+            skipping = False
+    return kept
+
+
 def write_deck(directory, header, netlist):
-    body = inline(DECK)
+    supplied = subcircuits(Path(netlist).read_text().splitlines())
+    body = without(inline(DECK), supplied)
     title, rest = body[0], body[1:]
     if rest and rest[-1].strip().lower() == ".end":
         rest = rest[:-1]
