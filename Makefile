@@ -1,17 +1,19 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := ota1 ota2 cmfb1 cmfb2 comparator clkgen bias swdrv sw_tg sw_n sw_p
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 export PYTHONPATH := $(CURDIR)/python
 export TMPDIR ?= /tmp
 
-.PHONY: all build netlist d3t main pytest signoff test timed clean
+.PHONY: all build netlist d3t layout picture main pytest signoff test timed clean
 
 all: build main
 
-build: netlist d3t
+build: netlist d3t layout
 
 netlist: $(NETLISTS)
 
@@ -20,6 +22,19 @@ build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
 	$(PYTHON) scripts/check_netlist.py $@
+
+layout: build/layout/integrator1.gds
+
+# magic exits 0 after a script error, and the script deletes its old GDS first
+build/layout/integrator1.gds: layout/integrator1.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/integrator1.log 2>&1
+	@test -f $@ || { tail -3 build/layout/integrator1.log; exit 1; }
+
+picture: doc/integrator1_layout.png
+
+doc/integrator1_layout.png: build/layout/integrator1.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py
 
 d3t: build/d3t/d3t_dc.vvp build/d3t/step.mem
 
@@ -51,3 +66,22 @@ timed: build
 
 clean:
 	rm -rf build
+
+# corner crossings outside CI, one simulation at a time. A failed run is
+# reported and the rest still run, then the target fails.
+CROSSING_CORNERS := ss_cold ff_hot_1v7 ss_lowrc ff_highrc
+CROSSING_BENCHES := ota1_loop ota2_loop ota1_cm ota2_cm int1_settle bias_start wakeup
+
+.PHONY: crossings
+
+crossings: build
+	@mkdir -p build/crossings
+	@echo "commit $$(git rev-parse --short HEAD)"; git status --short cells netlist benches
+	@status=0; for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+	  log=build/crossings/$$bench.$$corner.log; \
+	  echo "== $$bench at $$corner"; \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 > $$log 2>&1; \
+	  code=$$?; \
+	  grep '^row ' $$log || { status=1; echo "no row printed"; }; \
+	  if [ $$code -ne 0 ]; then status=1; echo "signoff sim exit $$code, last lines of $$log:"; tail -5 $$log; fi; \
+	done; done; exit $$status

@@ -21,10 +21,11 @@ xmod vdd 0 inp inn refp refn clk en test da db dout clk_dig modulator
 .csparam mean_to={ten+157*tclk}
 .control
 set num_threads=1
-save v(clk) v(dout) v(xmod.y1p) v(xmod.y1n) v(en) v(xmod.rst) v(xmod.p1) v(xmod.p2) v(xmod.p1d) v(xmod.p2d)
+save v(clk) v(dout) v(xmod.y1p) v(xmod.y1n) v(xmod.vg1p) v(xmod.vg1n) v(en) v(xmod.rst) v(xmod.p1) v(xmod.p2) v(xmod.p1d) v(xmod.p2d)
 tran 10n $&tstop 0 50n
 wrdata dout.txt v(clk) v(dout)
 wrdata phases.txt v(en) v(xmod.rst) v(xmod.p1) v(xmod.p2) v(xmod.p1d) v(xmod.p2d)
+wrdata summing.txt v(xmod.p2) v(xmod.vg1p) v(xmod.vg1n)
 
 * first-integrator output over the averaged cycles, an analog figure beside the bit count
 let y1_diff = v(xmod.y1p) - v(xmod.y1n)

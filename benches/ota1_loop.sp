@@ -1,4 +1,4 @@
-ota1 loop gain in integrator1, broken at the Ci1 output plates in both phases
+ota1 gain and loop gain in integrator1, broken at the Ci1 output plates in both phases
 .include ../netlist/integrator1.spice
 .include ../netlist/integrator2.spice
 
@@ -89,7 +89,7 @@ rcm2 cm2 xint2.cmfb 1g
 
 .control
 set num_threads=1
-save y1p y1n fb1p fb1n vtp#branch vtn#branch
+save y1p y1n fb1p fb1n vg1p vg1n vtp#branch vtn#branch
 set ok = 1
 
 * output common mode of the operating point, phase 2
@@ -110,6 +110,7 @@ foreach cfg 2 1
   reset
   ac dec 20 10 1g
   let tv = -(v(y1p) - v(y1n))/(v(fb1p) - v(fb1n))
+  let adb = db((v(y1p) - v(y1n))/(v(vg1p) - v(vg1n)))
   set vplot = $curplot
 
   * current injection
@@ -125,11 +126,17 @@ foreach cfg 2 1
   let tph = cph(t)*180/pi
 
   * low-frequency gain, crossover and phase referred to 1 kHz. beta x gbw is
-  * read at 1 MHz, where the loop gain falls at 20 dB per decade.
+  * read at 1 MHz, where the loop gain falls at 20 dB per decade. The gain row
+  * takes the amplifier's own gain, output over summing nodes, because a drawn
+  * integrator couples each summing node to its output directly, and that path
+  * stays closed around the break and pulls the loop-gain reading down.
+  let adb = {$vplot}.adb
   let gain = -1
+  let loop = -1
   let fu = -1
   let t1m = -100
-  meas ac gain max tdb from=100 to=2e3
+  meas ac gain max adb from=100 to=2e3
+  meas ac loop max tdb from=100 to=2e3
   meas ac fu when tdb=0 fall=1
   meas ac t1m find tdb at=1e6
   if fu > 0
@@ -139,6 +146,7 @@ foreach cfg 2 1
     let fu_mhz = fu/1e6
     let bgbw_mhz = 10^(t1m/20)
     echo "dc_gain_p{$cfg}_db = $&gain"
+    echo "loop_gain_p{$cfg}_db = $&loop"
     echo "pm_p{$cfg}_deg = $&pm"
     echo "ugf_p{$cfg}_mhz = $&fu_mhz"
     echo "beta_gbw_p{$cfg}_mhz = $&bgbw_mhz"

@@ -15,31 +15,31 @@ C {devices/ipin.sym} -400 -880 0 0 {name=p8 lab=en}
 C {devices/iopin.sym} -400 -840 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} -400 -800 0 0 {name=p10 lab=vss}
 T {input pair and tail} 0 0 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=M1 L=0.5 W=120 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=M1 L=0.5 W=120 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {32 uA each, weak inversion for gm and large area for flicker, vsg 0.64 V at ss_cold} 40 160 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l1 lab=foldn}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l2 lab=inp}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l3 lab=tail}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l4 lab=tail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 200 0 0 {name=M2 L=0.5 W=120 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 200 0 0 {name=M2 L=0.5 W=120 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 340 230 0 0 {name=l5 lab=foldp}
 C {devices/lab_pin.sym} 300 200 0 0 {name=l6 lab=inn}
 C {devices/lab_pin.sym} 340 170 0 0 {name=l7 lab=tail}
 C {devices/lab_pin.sym} 340 200 0 0 {name=l8 lab=tail}
-C {sky130_fd_pr/pfet_01v8.sym} 640 200 0 0 {name=M3 L=2 W=204 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 640 200 0 0 {name=M3 L=2 W=204 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {64 uA for test-mode slew, vsd 0.4 V at ss_cold} 680 160 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 660 230 0 0 {name=l9 lab=tail}
 C {devices/lab_pin.sym} 620 200 0 0 {name=l10 lab=vbp}
 C {devices/lab_pin.sym} 660 170 0 0 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 660 200 0 0 {name=l12 lab=vdd}
 T {folding sinks and nmos cascodes} 0 400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M4 L=4 W=38.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M4 L=4 W=38.4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {48 uA, fixed 3/4 of the fold sink, long for flicker} 40 560 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l13 lab=foldp}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l14 lab=ib}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l16 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 320 600 0 0 {name=M5 L=4 W=38.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 600 0 0 {name=M5 L=4 W=38.4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 570 0 0 {name=l17 lab=foldn}
 C {devices/lab_pin.sym} 300 600 0 0 {name=l18 lab=ib}
 C {devices/lab_pin.sym} 340 630 0 0 {name=l19 lab=vss}
@@ -55,36 +55,36 @@ C {devices/lab_pin.sym} 980 570 0 0 {name=l25 lab=foldn}
 C {devices/lab_pin.sym} 940 600 0 0 {name=l26 lab=cmfb}
 C {devices/lab_pin.sym} 980 630 0 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 980 600 0 0 {name=l28 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 600 0 0 {name=M8 L=1 W=30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 600 0 0 {name=M8 L=1 W=30 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {32 uA, L = 1 for gm ro} 1320 560 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1300 570 0 0 {name=l29 lab=outp}
 C {devices/lab_pin.sym} 1260 600 0 0 {name=l30 lab=vcn}
 C {devices/lab_pin.sym} 1300 630 0 0 {name=l31 lab=foldp}
 C {devices/lab_pin.sym} 1300 600 0 0 {name=l32 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=M9 L=1 W=30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=M9 L=1 W=30 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 570 0 0 {name=l33 lab=outn}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l34 lab=vcn}
 C {devices/lab_pin.sym} 1620 630 0 0 {name=l35 lab=foldn}
 C {devices/lab_pin.sym} 1620 600 0 0 {name=l36 lab=vss}
 T {pmos cascode loads} 0 800 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=M10 L=1 W=60 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=M10 L=1 W=60 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {32 uA, L = 1 for gm ro} 40 960 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 1030 0 0 {name=l37 lab=outp}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l38 lab=vcp}
 C {devices/lab_pin.sym} 20 970 0 0 {name=l39 lab=loadp}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l40 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 1000 0 0 {name=M11 L=1 W=60 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 1000 0 0 {name=M11 L=1 W=60 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 340 1030 0 0 {name=l41 lab=outn}
 C {devices/lab_pin.sym} 300 1000 0 0 {name=l42 lab=vcp}
 C {devices/lab_pin.sym} 340 970 0 0 {name=l43 lab=loadn}
 C {devices/lab_pin.sym} 340 1000 0 0 {name=l44 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 640 1000 0 0 {name=M12 L=2 W=96 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 640 1000 0 0 {name=M12 L=2 W=96 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {32 uA, wide so that 0.2 V vsd saturates it at ss_cold} 680 960 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 660 1030 0 0 {name=l45 lab=loadp}
 C {devices/lab_pin.sym} 620 1000 0 0 {name=l46 lab=vbp}
 C {devices/lab_pin.sym} 660 970 0 0 {name=l47 lab=vdd}
 C {devices/lab_pin.sym} 660 1000 0 0 {name=l48 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 960 1000 0 0 {name=M13 L=2 W=96 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 960 1000 0 0 {name=M13 L=2 W=96 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 1030 0 0 {name=l49 lab=loadn}
 C {devices/lab_pin.sym} 940 1000 0 0 {name=l50 lab=vbp}
 C {devices/lab_pin.sym} 980 970 0 0 {name=l51 lab=vdd}
@@ -102,7 +102,7 @@ C {devices/lab_pin.sym} 340 1370 0 0 {name=l57 lab=vbp}
 C {devices/lab_pin.sym} 300 1400 0 0 {name=l58 lab=ib}
 C {devices/lab_pin.sym} 340 1430 0 0 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 340 1400 0 0 {name=l60 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 640 1400 0 0 {name=M16 L=2 W=30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 640 1400 0 0 {name=M16 L=2 W=30 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {10 uA vbp diode} 680 1360 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 660 1430 0 0 {name=l61 lab=vbp}
 C {devices/lab_pin.sym} 620 1400 0 0 {name=l62 lab=vbp}

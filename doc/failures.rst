@@ -25,8 +25,24 @@ Finger width and model bins
 
 ngspice picks the sky130 model bin from the total W but evaluates the finger width, so
 devices drawn with nf > 1 and narrow fingers simulated 5 to 12% away from the same
-device with nf = 1, and W = 6.4 nf = 8 L = 2 stopped ngspice with a model error. The OTAs
-and CMFBs use nf = 1. The bias and comparator still use fingers and carry that offset.
+device with nf = 1, and W = 6.4 nf = 8 L = 2 stopped ngspice with a model error. ota1 is
+now drawn with fingers of 7 um or more (input pair nf = 16, tail nf = 16, folding sinks
+nf = 4), and its schematic carries the same fingers, so schematic, layout and extraction
+use one bin. The change moved ota1's loop gain at tt from 66.1 to 66.0 dB and its output
+common mode from 0.893 to 0.915 V. ota2 and the CMFBs use nf = 1. The bias and
+comparator still use narrow fingers and carry that offset.
+
+Gain reading pulled down by the drawn summing nodes
+---------------------------------------------------
+
+ota1_loop first read the gain row from the loop gain, broken between the amplifier's
+outputs and the Ci1 plates. On the extracted integrator1 it fell from 66.0 to 59.6 dB at
+tt, while the amplifier's own gain at 1 kHz stayed at 67.6 dB. The layout couples each
+summing node to its own output directly (2.6 fF from vgn to outn), and that path stays
+closed around the break, so the reading no longer was the loop gain. The bench now takes
+the gain row from the amplifier's own gain, output over summing nodes with the switched
+capacitor load in place, and prints the loop gain beside it. The phase margin is still
+read from the broken loop.
 
 Bias current spread
 -------------------

@@ -8,8 +8,9 @@ xota vgn vgp outp outn cmfb cmref ib en vdd vss ota1
 xcmfb outp outn cmfb cmref refp refn p1 p1b p2 p2b vdd vss cmfb1
 
 * sub-DCC A, p side
-* unit 15.8 um square, 0.5 pF; top plate (c0) faces the summing node
-xcap_ap ta_p ba_p sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 MF=1
+* two 11.12 um units, 0.5 pF with the perimeter of one 15.8 um unit; top plate (c0) faces the summing node
+xcap_ap0 ta_p ba_p sky130_fd_pr__cap_mim_m3_1 W=11.12 L=11.12 MF=1
+xcap_ap1 ta_p ba_p sky130_fd_pr__cap_mim_m3_1 W=11.12 L=11.12 MF=1
 xin_ap inp ba_p s_in s_inb vdd vss sw_tg
 xsp_ap refp ba_p s_a1b vdd sw_p
 xsn_ap refn ba_p s_a0 vss sw_n
@@ -19,7 +20,8 @@ xtc_ap ta_p vcmi p1 vss sw_n
 xts_ap ta_p vgp p2 vss sw_n
 
 * sub-DCC B, p side
-xcap_bp tb_p bb_p sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 MF=1
+xcap_bp0 tb_p bb_p sky130_fd_pr__cap_mim_m3_1 W=11.12 L=11.12 MF=1
+xcap_bp1 tb_p bb_p sky130_fd_pr__cap_mim_m3_1 W=11.12 L=11.12 MF=1
 xin_bp inp bb_p s_in s_inb vdd vss sw_tg
 xsp_bp refp bb_p s_b1b vdd sw_p
 xsn_bp refn bb_p s_b0 vss sw_n
@@ -30,7 +32,8 @@ xts_bp tb_p vgp p2 vss sw_n
 
 * sub-DCC A, n side
 * the stimulus and the DAC pick the opposite reference for the same bit
-xcap_an ta_n ba_n sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 MF=1
+xcap_an0 ta_n ba_n sky130_fd_pr__cap_mim_m3_1 W=11.12 L=11.12 MF=1
+xcap_an1 ta_n ba_n sky130_fd_pr__cap_mim_m3_1 W=11.12 L=11.12 MF=1
 xin_an inn ba_n s_in s_inb vdd vss sw_tg
 xsp_an refp ba_n s_a0b vdd sw_p
 xsn_an refn ba_n s_a1 vss sw_n
@@ -40,7 +43,8 @@ xtc_an ta_n vcmi p1 vss sw_n
 xts_an ta_n vgn p2 vss sw_n
 
 * sub-DCC B, n side
-xcap_bn tb_n bb_n sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 MF=1
+xcap_bn0 tb_n bb_n sky130_fd_pr__cap_mim_m3_1 W=11.12 L=11.12 MF=1
+xcap_bn1 tb_n bb_n sky130_fd_pr__cap_mim_m3_1 W=11.12 L=11.12 MF=1
 xin_bn inn bb_n s_in s_inb vdd vss sw_tg
 xsp_bn refp bb_n s_b0b vdd sw_p
 xsn_bn refn bb_n s_b1 vss sw_n

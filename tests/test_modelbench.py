@@ -3,6 +3,7 @@ import stat
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from cicselftest import modelbench
@@ -12,17 +13,34 @@ import test_dcmean  # noqa: E402
 import test_phases  # noqa: E402
 
 
-def fake_simulator(tmp_path, level, reset_cycles=3, printed="y1_mean_mv = 12.5", status=0):
+PERIOD = 976.5625e-9
+
+
+def write_summing(path, offset, cycles=157):
+    """Phase 2 high in the second half of each cycle; the summing nodes differ by
+    `offset` late in phase 2 and by 50 mV everywhere else."""
+    time = np.arange(0, 1e-6 + cycles * PERIOD, 1e-9)
+    phase = ((time - 0.25 * PERIOD) % PERIOD) / PERIOD
+    p2 = np.where((phase > 0.51) & (phase < 0.99), 1.8, 0.0)
+    late = (phase > 0.9) & (phase < 0.99)
+    difference = np.where(late, offset, 0.05)
+    with open(path, "w") as handle:
+        for t, a, b in zip(time, p2, 0.5 + difference / 2):
+            handle.write(f" {t:.9e} {a:.6e} {t:.9e} {b:.6e} {t:.9e} {1.0 - b:.6e}\n")
+
+
+def fake_simulator(tmp_path, level, reset_cycles=3, printed="y1_mean_mv = 12.5", status=0, offset=2e-3):
     """An ngspice stand-in that writes the records a real run would write."""
     records = tmp_path / "records"
     records.mkdir()
     test_dcmean.write_record(records / "dout.txt", test_dcmean.second_order(level, 157))
     test_phases.write_record(records / "phases.txt", reset_cycles=reset_cycles)
+    write_summing(records / "summing.txt", offset)
     script = tmp_path / "bin" / "ngspice"
     script.parent.mkdir()
     script.write_text(
         "#!/bin/sh\n"
-        f"cp {records}/dout.txt {records}/phases.txt .\n"
+        f"cp {records}/dout.txt {records}/phases.txt {records}/summing.txt .\n"
         f"echo '{printed}'\n"
         f"exit {status}\n"
     )
@@ -58,6 +76,14 @@ def test_known_input_gives_small_error(bench, monkeypatch, capsys):
     values = figures(capsys)
     assert values["transistor_dc_error_pct_fs"] < 0.3
     assert values["y1_mean_mv"] == 12.5
+    assert values["ota1_offset_mv"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_offset_sign_is_kept(bench, monkeypatch, capsys):
+    use(monkeypatch, fake_simulator(bench, 0.5, offset=-3e-3))
+    monkeypatch.setenv("SIGNOFF_VIN", "0.5")
+    assert modelbench.main() == 0
+    assert figures(capsys)["ota1_offset_mv"] == pytest.approx(-3.0, abs=0.05)
 
 
 @pytest.mark.parametrize("vin", ["-0.5", "0.25"])

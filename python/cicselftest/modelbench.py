@@ -10,13 +10,17 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from cicselftest import phases
+from cicselftest.phases import crossings
 from cicselftest.dcmean import RecordError, bitstream, read_columns, read_record, sinc2_mean
 
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "modulator_dc.sp"
 ENABLE_S = 1e-6
 SKIP_CYCLES = 28
+PERIOD_S = 976.5625e-9
 RESET_CYCLES = 3
 MEAN_CYCLES = 128
 
@@ -98,6 +102,21 @@ def printed(text, name):
     return float(values[0])
 
 
+def summing_offset(time, p2, vgp, vgn, start):
+    """ota1's input offset, read on the summing nodes 5 ns before each fall of phase 2.
+
+    ota1 has settled there, so the residue is its offset plus the output over its gain.
+    """
+    if p2.max() - p2.min() < 0.5:
+        raise RecordError("phase 2 swing under 0.5 V")
+    falls = crossings(time, p2, 0.5 * (p2.max() + p2.min()), rising=False)
+    falls = falls[falls > start]
+    if len(falls) < 16:
+        raise RecordError(f"{len(falls)} falls of phase 2 in the averaged cycles, 16 needed")
+    reads = falls - 5e-9
+    return float(np.mean(np.interp(reads, time, vgp) - np.interp(reads, time, vgn)))
+
+
 def transistor_dc(directory, vin):
     deck = write_deck(directory, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
     text = simulate(deck)
@@ -110,7 +129,11 @@ def transistor_dc(directory, vin):
 
     time, clock, dout = read_record(Path(directory) / "dout.txt")
     bits = bitstream(time, clock, dout, ENABLE_S, SKIP_CYCLES + MEAN_CYCLES)
-    return sinc2_mean(bits, SKIP_CYCLES, MEAN_CYCLES), printed(text, "y1_mean_mv")
+    mean = sinc2_mean(bits, SKIP_CYCLES, MEAN_CYCLES)
+
+    time, waves = read_columns(Path(directory) / "summing.txt", 3)
+    offset = summing_offset(time, *waves.T, ENABLE_S + SKIP_CYCLES * PERIOD_S)
+    return mean, printed(text, "y1_mean_mv"), offset
 
 
 def main():
@@ -119,7 +142,7 @@ def main():
         if "SIGNOFF_VIN" not in os.environ:
             raise BenchError("no SIGNOFF_VIN: the behavioural model and its SNDR figures are not built yet")
         vin = float(os.environ["SIGNOFF_VIN"])
-        mean, y1_mean_mv = transistor_dc(directory, vin)
+        mean, y1_mean_mv, offset = transistor_dc(directory, vin)
     except (BenchError, RecordError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -127,6 +150,7 @@ def main():
     print(f"transistor_mean_fs = {mean:.6f}")
     print(f"vin_fs = {vin:.6f}")
     print(f"y1_mean_mv = {y1_mean_mv:.4f}")
+    print(f"ota1_offset_mv = {offset * 1e3:.4f}")
     print(f"transistor_dc_error_pct_fs = {abs(mean - vin) * 100:.4f}")
     return 0
 
