@@ -1,7 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS := ota1 ota2 cmfb1 cmfb2 comparator clkgen bias swdrv sw_tg sw_n sw_p
+CELLS := ota1 ota2 cmfb1 cmfb2 comparator clkgen bias swdrv sw_tg sw_n sw_p testpwr
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 export PYTHONPATH := $(CURDIR)/python
 export TMPDIR ?= /tmp
 
-.PHONY: all build netlist d3t layout picture main pytest signoff test timed clean
+.PHONY: all build netlist d3t layout picture main pytest signoff test timed droop clean
 
 all: build main
 
@@ -63,6 +63,16 @@ test: build pytest signoff
 # 20-cycle whole-modulator run at ss_cold, one core
 timed: build
 	signoff sim signoff/modulator.toml timed_run --corner ss_cold
+
+# the 1024 register flip-flops as transistors on vdd_test, written by a generator
+build/testpwr/register.spice: scripts/register_flops.py
+	$(PYTHON) scripts/register_flops.py --out $@
+
+# outside CI: about 16 CPU-minutes and 14 GB a corner, so one simulation at a time
+droop: netlist build/testpwr/register.spice
+	@status=0; for corner in ss_cold ff_hot; do \
+	  signoff sim benches/testpwr.toml testpwr_droop --corner $$corner --samples 0 --out build/droop/$$corner || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -8,18 +8,26 @@ rinp inp_src inp 100
 vinn inn_src 0 0.9
 rinn inn_src inn 100
 
-xmod vdd 0 inp inn refp refn clk en test da db dout clk_dig modulator
+* test rail raised while the bench clock is high, so that clk_dig, which starts with
+* test_ok, makes no edge before the logic's reset
+vtestpwr testpwr_src 0 pwl(0 0 {tclk/4+10n} 0 {tclk/4+12n} {vdd})
+rtestpwr testpwr_src test_pwr 1k
 
-* logic controls: reset from 20 to 200 ns, run mode, tap 15
-* reset as a pulse: d_cosim sets its inputs at time zero without an event, so a reset held
-* low from the start never reached the mode flops, and their unknown state rotated the
-* register once on the first clock edge
-vrst rst_src 0 pwl(0 {vdd} 20n {vdd} 22n 0 200n 0 202n {vdd})
+xmod vdd 0 inp inn refp refn clk en test da db dout clk_dig
++ test_pwr rst_n vdd_test test_rst_n modulator
+
+* logic controls: reset from 560 to 700 ns, run mode, tap 15
+* reset as a pulse after test_ok, which reaches the logic through the modulator's AND:
+* d_cosim sets its inputs at time zero without an event, so a reset held low from the
+* start never reached the mode flops, and their unknown state rotated the register once
+* on the first clock edge
+vrst rstn_src 0 pwl(0 {vdd} 560n {vdd} 562n 0 700n 0 702n {vdd})
+rrstn rstn_src rst_n 1k
 vtesten testen_src 0 {vdd}
 vlow low_src 0 0
 vtap tap_src 0 {vdd}
 
-abridge_in [clk_dig rst_src low_src low_src testen_src tap_src tap_src tap_src tap_src]
+abridge_in [clk_dig test_rst_n low_src low_src testen_src tap_src tap_src tap_src tap_src]
 + [clk_d rstn_d shift_d sdi_d testen_d tap3_d tap2_d tap1_d tap0_d] to_logic
 * one threshold: between two, the bridge passes an unknown state, and Icarus takes both
 * 0 to x and x to 1 as rising edges, which stepped the register twice a cycle

@@ -19,19 +19,20 @@ vvb vb_src 0 {vdd}
 rvb vb_src vb 1k
 
 xbias en ib1 ib2 vdd 0 bias
-xclk clk en p1 p1b p1d p1db p2 p2b p2d p2db rst rstb clk_dig vdd 0 clkgen
+* test rail valid
+vtestok test_ok 0 {vdd}
+
+xclk clk en p1 p1b p1d p1db p2 p2b p2d p2db rst rstb clk_dig test_ok vdd 0 clkgen
 xdrv p1d p2d v vb da db test s_in s_inb s_a1 s_a1b s_a0 s_a0b s_b1 s_b1b
-+ s_b0 s_b0b s_d1 s_d1b s_d0 s_d0b dout vdd 0 swdrv
-xint1 inp inn refp refn refn y1p y1n y1p y1n vg1p vg1n p1 p1b p2 p2b
++ s_b0 s_b0b s_d1 s_d1b s_d0 s_d0b dout test_ok vdd 0 swdrv
+xint1 inp inn refp refn refn y1p y1n y1p y1n vg1p vg1n cmfb1 cmfb1 p1 p1b p2 p2b
 + s_in s_inb s_a1 s_a1b s_a0 s_a0b s_b1 s_b1b s_b0 s_b0b
 + s_d1 s_d1b s_d0 s_d0b rst rstb ib1 en vdd 0 integrator1
 xint2 y1p y1n refp refn refn y2p y2n y2p y2n vg2p vg2n
 + p1 p1b p1d p1db p2 p2b p2d p2db s_d1 s_d1b s_d0 s_d0b rst rstb ib2 en vdd 0 integrator2
 xcmp y2p y2n p1 vq vqb vdd 0 comparator
 
-* wire loads as in the modulator
-cw_vg1p vg1p 0 15f
-cw_vg1n vg1n 0 15f
+* wire loads as in the modulator, outside integrator1
 cw_y1p y1p 0 40f
 cw_y1n y1n 0 40f
 

@@ -1,4 +1,5 @@
 ota1 common-mode loop with cmfb1, broken at cmfb, refresh capacitors in parallel (phase 1)
+.include ../netlist/integrator1.spice
 .param vinj=0 iinj=0
 
 vsup vdd_src 0 {vdd}
@@ -28,28 +29,16 @@ vt cmfb_ota cmfb_sc dc 0 ac {vinj}
 it 0 cmfb_ota dc 0 ac {iinj}
 
 xbias en ib1 ib2 vdd 0 bias
-xota vg1n vg1p y1p y1n cmfb_ota cmref ib1 en vdd 0 ota1
-xcmfb y1p y1n cmfb_sc cmref refp refn p1 p1b p2 p2b vdd 0 cmfb1
 
 * ib2 load, standing for the ota2 bias diode
 xib2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1
 
-* integrator1 in phase 1, written out here with its switch cells because the
-* integrator netlist gives no access to cmfb. Cs1 samples the input with its
-* top plate at vcmi, and Ci1 closes the loop.
-xcs1p ts1p bs1p sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3 MF=1
-xcs1n ts1n bs1n sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3 MF=1
-xin1p inp bs1p p1 p1b vdd 0 sw_tg
-xin1n inn bs1n p1 p1b vdd 0 sw_tg
-xtc1p ts1p refn p1 0 sw_n
-xtc1n ts1n refn p1 0 sw_n
-xts1p ts1p vg1p p2 0 sw_n
-xts1n ts1n vg1n p2 0 sw_n
-xci1p vg1p y1p sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1
-xci1n vg1n y1n sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1
-xrs1p vg1p refn rst 0 sw_n
-xrs1n vg1n refn rst 0 sw_n
-xro1 y1p y1n rst rstb vdd 0 sw_tg
+* integrator1 in normal mode, phase 1: the sub-DCCs sample the input with their top
+* plates at vcmi, and Ci1 closes the loop
+vlow low 0 0
+xint1 inp inn refp refn refn y1p y1n y1p y1n vg1p vg1n cmfb_ota cmfb_sc p1 p1b p2 p2b
++ p1 p1b low hi low hi low hi low hi
++ low hi low hi rst rstb ib1 en vdd 0 integrator1
 
 * stage 2 sampling capacitors on the outputs
 xcs2p ts2p bs2p sky130_fd_pr__cap_mim_m3_1 W=11.18 L=11.18 MF=1
@@ -59,9 +48,7 @@ xsi2n y1n bs2n p1 p1b vdd 0 sw_tg
 xsc2p ts2p refn p1 0 sw_n
 xsc2n ts2n refn p1 0 sw_n
 
-* wire loads as in the modulator
-cw_vg1p vg1p 0 15f
-cw_vg1n vg1n 0 15f
+* wire loads as in the modulator, outside integrator1
 cw_y1p y1p 0 40f
 cw_y1n y1n 0 40f
 
@@ -70,8 +57,13 @@ cw_y1n y1n 0 40f
 * switched-capacitor cmfb settles
 ldc1p vg1p refn 10meg
 ldc1n vg1n refn 10meg
-ecm cm 0 vol='v(cmref) + (v(y1p) + v(y1n) - v(refp) - v(refn))/2'
+ecm cm 0 vol='v(xint1.cmref) + (v(y1p) + v(y1n) - v(refp) - v(refn))/2'
 rcm cm cmfb_sc 1g
+
+* the sign-off's bypass=1 lets the operating point settle on a point that breaks
+* the current law in the bias cell at ss_cold and with fast devices on high passives
+* (doc/crossings.rst); every small-signal bench solves its operating point without it
+.option bypass=0
 
 .control
 set num_threads=1

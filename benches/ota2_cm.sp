@@ -81,6 +81,11 @@ ldc2n vg2n refn 10meg
 ecm cm 0 vol='v(cmref) + (v(y2p) + v(y2n) - v(refp) - v(refn))/2'
 rcm cm cmfb_sc 1g
 
+* the sign-off's bypass=1 lets the operating point settle on a point that breaks
+* the current law in the bias cell at ss_cold and with fast devices on high passives
+* (doc/crossings.rst); every small-signal bench solves its operating point without it
+.option bypass=0
+
 .control
 set num_threads=1
 save y2p y2n cmfb_ota cmfb_sc vt#branch

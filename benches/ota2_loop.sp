@@ -56,16 +56,14 @@ itp 0 fb2p dc 0 ac {iinj}
 itn 0 fb2n dc 0 ac {iinj} 180
 
 xbias en ib1 ib2 vdd 0 bias
-xint1 inp inn refp refn refn y1p y1n y1p y1n vg1p vg1n p1 p1b p2 p2b
+xint1 inp inn refp refn refn y1p y1n y1p y1n vg1p vg1n cmfb1 cmfb1 p1 p1b p2 p2b
 + s_in s_inb s_a1 s_a1b s_a0 s_a0b s_b1 s_b1b s_b0 s_b0b
 + s_d1 s_d1b s_d0 s_d0b rst rstb ib1 en vdd 0 integrator1
 xint2 y1p y1n refp refn refn y2p y2n fb2p fb2n vg2p vg2n
 + p1 p1b p1d p1db p2 p2b p2d p2db s_d1 s_d1b s_d0 s_d0b rst rstb ib2 en vdd 0 integrator2
 xcmp y2p y2n p1 vq vqb vdd 0 comparator
 
-* wire loads as in the modulator
-cw_vg1p vg1p 0 15f
-cw_vg1n vg1n 0 15f
+* wire loads as in the modulator, outside integrator1
 cw_vg2p vg2p 0 15f
 cw_vg2n vg2n 0 15f
 cw_y1p y1p 0 40f
@@ -86,6 +84,11 @@ ecm1 cm1 0 vol='v(xint1.cmref) + (v(y1p) + v(y1n) - v(refp) - v(refn))/2'
 rcm1 cm1 xint1.cmfb 1g
 ecm2 cm2 0 vol='v(xint2.cmref) + (v(y2p) + v(y2n) - v(refp) - v(refn))/2'
 rcm2 cm2 xint2.cmfb 1g
+
+* the sign-off's bypass=1 lets the operating point settle on a point that breaks
+* the current law in the bias cell at ss_cold and with fast devices on high passives
+* (doc/crossings.rst); every small-signal bench solves its operating point without it
+.option bypass=0
 
 .control
 set num_threads=1

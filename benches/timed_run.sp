@@ -10,7 +10,12 @@ rtest test 0 1k
 rda da 0 1k
 rdb db 0 1k
 
-xmod vdd 0 inp inn refp refn clk en test da db dout clk_dig modulator
+* test logic unpowered
+vtestpwr test_pwr 0 0
+rrstn rst_n 0 1k
+
+xmod vdd 0 inp inn refp refn clk en test da db dout clk_dig
++ test_pwr rst_n vdd_test test_rst_n modulator
 
 .csparam tstop={ten+20*tclk}
 .control

@@ -17,6 +17,7 @@ C {devices/opin.sym} -400 0 0 0 {name=p10 lab=p2db}
 C {devices/opin.sym} -400 40 0 0 {name=p11 lab=rst}
 C {devices/opin.sym} -400 80 0 0 {name=p12 lab=rstb}
 C {devices/opin.sym} -400 120 0 0 {name=p13 lab=clk_dig}
+C {devices/ipin.sym} -400 140 0 0 {name=p16 lab=test_ok}
 C {devices/iopin.sym} -400 160 0 0 {name=p14 lab=vdd}
 C {devices/iopin.sym} -400 200 0 0 {name=p15 lab=vss}
 T {clock buffers} -40 -120 0 0 0.3 0.3 {}
@@ -385,7 +386,8 @@ C {devices/lab_pin.sym} 2320 560 0 0 {name=l147 lab=clk_n}
 C {devices/lab_pin.sym} 2320 600 0 0 {name=l148 lab=idle}
 C {devices/lab_pin.sym} 2320 640 0 0 {name=l149 lab=start2}
 C {devices/lab_pin.sym} 2480 600 0 0 {name=l150 lab=clk_dig_int}
-C {sky130_stdcells/buf_2.sym} 2800 600 0 0 {name=xdig2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-T {50 fF clock gate input} 2900 590 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2760 600 0 0 {name=l151 lab=clk_dig_int}
-C {devices/lab_pin.sym} 2840 600 0 0 {name=l152 lab=clk_dig}
+C {sky130_stdcells/and2_2.sym} 2800 600 0 0 {name=xdig2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+T {held low until the test rail is valid; 50 fF clock gate input} 2900 590 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2740 580 0 0 {name=l151 lab=clk_dig_int}
+C {devices/lab_pin.sym} 2740 620 0 0 {name=l153 lab=test_ok}
+C {devices/lab_pin.sym} 2860 600 0 0 {name=l152 lab=clk_dig}

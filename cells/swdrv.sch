@@ -26,18 +26,32 @@ C {devices/opin.sym} -400 360 0 0 {name=p19 lab=s_d1b}
 C {devices/opin.sym} -400 400 0 0 {name=p20 lab=s_d0}
 C {devices/opin.sym} -400 440 0 0 {name=p21 lab=s_d0b}
 C {devices/opin.sym} -400 480 0 0 {name=p22 lab=dout}
+C {devices/ipin.sym} -400 500 0 0 {name=p25 lab=test_ok}
 C {devices/iopin.sym} -400 520 0 0 {name=p23 lab=vdd}
 C {devices/iopin.sym} -400 560 0 0 {name=p24 lab=vss}
-T {inverted controls} -40 -120 0 0 0.3 0.3 {}
-C {sky130_stdcells/inv_1.sym} 0 0 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} -40 0 0 0 {name=l1 lab=test}
-C {devices/lab_pin.sym} 40 0 0 0 {name=l2 lab=normal}
-C {sky130_stdcells/inv_1.sym} 0 100 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} -40 100 0 0 {name=l3 lab=da}
-C {devices/lab_pin.sym} 40 100 0 0 {name=l4 lab=da_n}
-C {sky130_stdcells/inv_1.sym} 0 200 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} -40 200 0 0 {name=l5 lab=db}
-C {devices/lab_pin.sym} 40 200 0 0 {name=l6 lab=db_n}
+T {isolation} -40 -160 0 0 0.3 0.3 {}
+T {test, da and db float while the test rail is off, and each meets a nand whose series nmos test_ok holds off} -40 -130 0 0 0.2 0.2 {}
+C {sky130_stdcells/nand2_1.sym} 0 0 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} -60 -20 0 0 {name=l1 lab=test}
+C {devices/lab_pin.sym} -60 20 0 0 {name=l1a lab=test_ok}
+C {devices/lab_pin.sym} 60 0 0 0 {name=l2 lab=normal}
+C {sky130_stdcells/inv_1.sym} 200 0 0 0 {name=x1b VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 160 0 0 0 {name=l2a lab=normal}
+C {devices/lab_pin.sym} 240 0 0 0 {name=l2b lab=test_g}
+C {sky130_stdcells/nand2_1.sym} 0 100 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} -60 80 0 0 {name=l3 lab=da}
+C {devices/lab_pin.sym} -60 120 0 0 {name=l3a lab=test_ok}
+C {devices/lab_pin.sym} 60 100 0 0 {name=l4 lab=da_n}
+C {sky130_stdcells/inv_1.sym} 200 100 0 0 {name=x2b VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 160 100 0 0 {name=l4a lab=da_n}
+C {devices/lab_pin.sym} 240 100 0 0 {name=l4b lab=da_g}
+C {sky130_stdcells/nand2_1.sym} 0 200 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} -60 180 0 0 {name=l5 lab=db}
+C {devices/lab_pin.sym} -60 220 0 0 {name=l5a lab=test_ok}
+C {devices/lab_pin.sym} 60 200 0 0 {name=l6 lab=db_n}
+C {sky130_stdcells/inv_1.sym} 200 200 0 0 {name=x3b VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 160 200 0 0 {name=l6a lab=db_n}
+C {devices/lab_pin.sym} 240 200 0 0 {name=l6b lab=db_g}
 T {phase gating} 340 260 0 0 0.3 0.3 {}
 T {each nand is held high by its phase input, so v, da, db and test may move outside that phase} 340 290 0 0 0.2 0.2 {}
 T {the true output takes one slow stage and the complement two fast ones, so both cross together} 340 320 0 0 0.2 0.2 {}
@@ -59,8 +73,8 @@ C {devices/lab_pin.sym} 1160 480 0 0 {name=l14 lab=s_in_p}
 C {devices/lab_pin.sym} 1240 480 0 0 {name=l15 lab=s_inb}
 C {sky130_stdcells/nand3_1.sym} 400 600 0 0 {name=x8 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 340 560 0 0 {name=l16 lab=p1d}
-C {devices/lab_pin.sym} 340 600 0 0 {name=l17 lab=test}
-C {devices/lab_pin.sym} 340 640 0 0 {name=l18 lab=da}
+C {devices/lab_pin.sym} 340 600 0 0 {name=l17 lab=test_g}
+C {devices/lab_pin.sym} 340 640 0 0 {name=l18 lab=da_g}
 C {devices/lab_pin.sym} 460 600 0 0 {name=l19 lab=s_a1_n}
 C {sky130_stdcells/inv_1.sym} 800 600 0 0 {name=x9 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 760 600 0 0 {name=l20 lab=s_a1_n}
@@ -73,7 +87,7 @@ C {devices/lab_pin.sym} 1160 680 0 0 {name=l24 lab=s_a1_p}
 C {devices/lab_pin.sym} 1240 680 0 0 {name=l25 lab=s_a1b}
 C {sky130_stdcells/nand3_1.sym} 400 800 0 0 {name=x12 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 340 760 0 0 {name=l26 lab=p1d}
-C {devices/lab_pin.sym} 340 800 0 0 {name=l27 lab=test}
+C {devices/lab_pin.sym} 340 800 0 0 {name=l27 lab=test_g}
 C {devices/lab_pin.sym} 340 840 0 0 {name=l28 lab=da_n}
 C {devices/lab_pin.sym} 460 800 0 0 {name=l29 lab=s_a0_n}
 C {sky130_stdcells/inv_1.sym} 800 800 0 0 {name=x13 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
@@ -87,8 +101,8 @@ C {devices/lab_pin.sym} 1160 880 0 0 {name=l34 lab=s_a0_p}
 C {devices/lab_pin.sym} 1240 880 0 0 {name=l35 lab=s_a0b}
 C {sky130_stdcells/nand3_1.sym} 400 1000 0 0 {name=x16 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 340 960 0 0 {name=l36 lab=p1d}
-C {devices/lab_pin.sym} 340 1000 0 0 {name=l37 lab=test}
-C {devices/lab_pin.sym} 340 1040 0 0 {name=l38 lab=db}
+C {devices/lab_pin.sym} 340 1000 0 0 {name=l37 lab=test_g}
+C {devices/lab_pin.sym} 340 1040 0 0 {name=l38 lab=db_g}
 C {devices/lab_pin.sym} 460 1000 0 0 {name=l39 lab=s_b1_n}
 C {sky130_stdcells/inv_1.sym} 800 1000 0 0 {name=x17 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 760 1000 0 0 {name=l40 lab=s_b1_n}
@@ -101,7 +115,7 @@ C {devices/lab_pin.sym} 1160 1080 0 0 {name=l44 lab=s_b1_p}
 C {devices/lab_pin.sym} 1240 1080 0 0 {name=l45 lab=s_b1b}
 C {sky130_stdcells/nand3_1.sym} 400 1200 0 0 {name=x20 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 340 1160 0 0 {name=l46 lab=p1d}
-C {devices/lab_pin.sym} 340 1200 0 0 {name=l47 lab=test}
+C {devices/lab_pin.sym} 340 1200 0 0 {name=l47 lab=test_g}
 C {devices/lab_pin.sym} 340 1240 0 0 {name=l48 lab=db_n}
 C {devices/lab_pin.sym} 460 1200 0 0 {name=l49 lab=s_b0_n}
 C {sky130_stdcells/inv_1.sym} 800 1200 0 0 {name=x21 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }

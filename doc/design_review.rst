@@ -179,8 +179,10 @@ cut's own runs are listed with them (F1 to F4).
      - medium
      - No run loaded vdd_test with the register, so a header of a few kilohms would pass
        every bench.
-     - testpwr's header is sized for the clock-edge charge of the 1024 flip-flops.
-     - The testpwr droop bench (see the README for its state).
+     - testpwr's header is 4000/0.15 um of pfet_01v8_hvt (about 1 ohm) with 26 pF of
+       decoupling on vdd_test, sized for the clock-edge charge of the 1024 flip-flops.
+     - The testpwr droop bench at ss_cold and ff_hot (`make droop`, outside CI, result in
+       the README), and row idd_pd at ff_hot with test_pwr low.
    * - C4
      - medium
      - With isolation and clk_dig following test_pwr at once, randomly powered control
@@ -188,8 +190,9 @@ cut's own runs are listed with them (F1 to F4).
        crossover current from mid-level inputs while the rail charges.
      - test_ok from a rail detector opens the isolation, starts clk_dig and releases the
        logic's reset, and swdrv gates test, da and db with it.
-     - The testpwr power-up bench and the logic reset test (see the README for their
-       state).
+     - testpwr_up at every corner (rows test_rail_order, test_isolation,
+       stimulus_isolation and isolation_crossover of the project). The logic reset test
+       is not built yet and stands in signoff/pending.
    * - C5
      - low
      - Three 9-minute waves of transistor runs leave no room for the model's own
@@ -224,3 +227,19 @@ cut's own runs are listed with them (F1 to F4).
      - d3t_dc compared only the output's mean with the stored file's mean (case C1).
      - As C1.
      - As C1.
+   * - F5
+     - medium
+     - With the sign-off option bypass=1 the small-signal benches settled on an operating
+       point that breaks the current law in the bias cell at ss_cold, so ota2_cm printed
+       no phase margin there.
+     - The four small-signal benches solve their operating point with bypass=0
+       (doc/failures.rst).
+     - Rows ota1_gain, ota1_pm, ota1_cm_pm, ota2_pm and ota2_cm_pm at every corner, and
+       the crossings (doc/crossings.rst).
+   * - F6
+     - medium
+     - ota1_cm wrote integrator1 out from its leaf cells, because the integrator had no
+       port on the common-mode loop, so row ota1_cm_pm could not see the drawn block.
+     - integrator1 brings out both ends of the cmfb1 to ota1 connection (cmfb_sc and
+       cmfb_ota), which the modulator joins, as it does with the Ci1 output plates.
+     - Row ota1_cm_pm on the extracted integrator1 at every corner.

@@ -120,3 +120,27 @@ tt. The supply deck set its enable time (.param ten=20u) before including the sh
 bench sources, whose own ten=1u came later and won, so en rose at 1 us and the
 power-down window, which ends at the enable, fell on the first microsecond of start-up.
 The deck now sets ten after the include.
+
+False operating points in the small-signal benches
+--------------------------------------------------
+
+With the sign-off option bypass=1, ngspice reported a converged operating point at
+ss_cold that breaks the current law in the bias cell. In ota2_cm, XM1 of the bias cell
+sourced 5.5 uA into node ng while the diode XM3 sank 0.4 nA, nres sat at 4.4 mV instead
+of 85 mV and every ota2 current source was off, so the common-mode loop gain never
+crossed 0 dB and row ota2_cm_pm printed no value. ota1_loop with fast devices on high
+passives read 48.3 dB of gain on the same kind of point. bypass skips devices whose
+terminal voltages have not moved between iterations, which a Newton solve that starts
+from zero bias can take for convergence. The four small-signal benches (ota1_loop,
+ota2_loop, ota1_cm, ota2_cm) now set bypass=0 in their own decks, and converge to the
+running bias (nres 78.6 to 84.9 mV) at every corner and crossing. The transient benches
+keep bypass=1, because each starts from a ramped supply and its figures agreed within
+2 ns (int1_settle) with bypass=0.
+
+Droop bench out of memory
+-------------------------
+
+The first testpwr droop runs at ss_cold and ff_hot were started together and the kernel
+killed the ff_hot one at 13.4 GB. Every kit transistor instance carries its own copy of
+its model card, so the 1024 flip-flops as transistors take about 14 GB in one ngspice.
+`make droop` runs the two corners one after the other, and the bench stays out of CI.

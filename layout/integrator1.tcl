@@ -140,8 +140,8 @@ mos cmfb_m9 nl 1 0.15 1 cmfb_rpn p1 outp vss
 mos cmfb_m10 pl 2 0.35 1 cmfb_rpn p1b outp vdd
 mos cmfb_m1 pl 2 0.35 1 cmfb_rpp p2b refp vdd
 mos cmfb_m2 n 1 0.15 1 cmfb_rpn p2 refn vss
-mos cmfb_m15 nl 0.5 0.15 1 cmfb_ctl p1 cmfb vss
-mos cmfb_m16 pl 0.42 0.35 1 cmfb_ctl p1b cmfb vdd
+mos cmfb_m15 nl 0.5 0.15 1 cmfb_ctl p1 cmfb_sc vss
+mos cmfb_m16 pl 0.42 0.35 1 cmfb_ctl p1b cmfb_sc vdd
 mos cmfb_m5 nl 0.5 0.15 1 cmfb_ctl p2 cmref vss
 mos cmfb_m3 pl 2 0.35 1 cmfb_rnp p2b refp vdd
 mos cmfb_m4 n 1 0.15 1 cmfb_rnn p2 refn vss
@@ -186,8 +186,8 @@ mos ota_m5b n 9.6 4 2 ota_foldn ib vss vss
 mos ota_m4b n 9.6 4 2 ota_foldp ib vss vss
 dummy ota_ds1 n 9.6 4 vss
 dummy ota_dm0 n 12.8 4 vss
-mos ota_m6 n 12.8 4 1 ota_foldp cmfb vss vss
-mos ota_m7 n 12.8 4 1 ota_foldn cmfb vss vss
+mos ota_m6 n 12.8 4 1 ota_foldp cmfb_ota vss vss
+mos ota_m7 n 12.8 4 1 ota_foldn cmfb_ota vss vss
 dummy ota_dm1 n 12.8 4 vss
 mos ota_m14 n 8 4 1 ib ib vss vss
 mos ota_m15 n 8 4 1 ota_vbp ib vss vss
@@ -196,8 +196,8 @@ mos ota_m25 n 3.5 8 1 ota_repfold cmref vss vss
 mos ota_m23 n 3.75 1 1 cmref ota_vcn ota_repfold vss
 mos ota_m19 n 1.6 4 1 ota_vcp ib vss vss
 mos ota_m18 n 0.78 8 1 ota_vcn ota_vcn vss vss
-mos ota_m30 n 0.42 0.5 1 cmfb ota_enb vgn vss
-mos ota_m37 n 0.42 0.5 1 cmfb ota_enb vgp vss
+mos ota_m30 n 0.42 0.5 1 cmfb_ota ota_enb vgn vss
+mos ota_m37 n 0.42 0.5 1 cmfb_ota ota_enb vgp vss
 mos ota_m38 n 0.42 0.5 1 outp ota_enb vss vss
 mos ota_m39 n 0.42 0.5 1 outn ota_enb vss vss
 mos rs_n_m1 n 1 0.15 1 vgn rst vcmi vss
@@ -231,8 +231,8 @@ cap cap_ap1 11.12 ta_p ba_p 0
 cap dum_p1 11.12 - - 0
 cap cmfb_c3 8.5 cmfb_ctl cmfb_rpp 0
 cap cmfb_c4 8.5 cmfb_ctl cmfb_rpn 0
-cap cmfb_c1 7 cmfb outp 0
-cap cmfb_c2 7 cmfb outn 1
+cap cmfb_c1 7 cmfb_sc outp 0
+cap cmfb_c2 7 cmfb_sc outn 1
 cap cmfb_c6 8.5 cmfb_ctl cmfb_rnn 1
 cap cmfb_c5 8.5 cmfb_ctl cmfb_rnp 1
 cap dum_n1 11.12 - - 1
@@ -595,7 +595,7 @@ foreach c $cuts { rect {*}$c }
 
 # ports in the order of the subcircuit
 set order 0
-foreach port {inp inn refp refn vcmi outp outn fbp fbn vgp vgn p1 p1b p2 p2b s_in s_inb
+foreach port {inp inn refp refn vcmi outp outn fbp fbn vgp vgn cmfb_ota cmfb_sc p1 p1b p2 p2b s_in s_inb
         s_a1 s_a1b s_a0 s_a0b s_b1 s_b1b s_b0 s_b0b s_d1 s_d1b s_d0 s_d0b rst rstb ib en vdd vss} {
     set bus [expr {[info exists reach(A,$port)] ? "A" : "B"}]
     lassign $reach($bus,$port) a

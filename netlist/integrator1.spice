@@ -1,11 +1,12 @@
 * first integrator: ota1, cmfb1, two 0.5 pF sub-DCCs per side, Ci1 = 5 pF
-.subckt integrator1 inp inn refp refn vcmi outp outn fbp fbn vgp vgn
+.subckt integrator1 inp inn refp refn vcmi outp outn fbp fbn vgp vgn cmfb_ota cmfb_sc
 + p1 p1b p2 p2b s_in s_inb s_a1 s_a1b s_a0 s_a0b s_b1 s_b1b s_b0 s_b0b
 + s_d1 s_d1b s_d0 s_d0b rst rstb ib en vdd vss
 
-* amplifier and common-mode loop
-xota vgn vgp outp outn cmfb cmref ib en vdd vss ota1
-xcmfb outp outn cmfb cmref refp refn p1 p1b p2 p2b vdd vss cmfb1
+* amplifier and common-mode loop, open between cmfb_sc and cmfb_ota, which the level
+* above joins, so that the loop bench can break it
+xota vgn vgp outp outn cmfb_ota cmref ib en vdd vss ota1
+xcmfb outp outn cmfb_sc cmref refp refn p1 p1b p2 p2b vdd vss cmfb1
 
 * sub-DCC A, p side
 * two 11.12 um units, 0.5 pF with the perimeter of one 15.8 um unit; top plate (c0) faces the summing node

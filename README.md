@@ -18,7 +18,8 @@ the loop sees the FIR-filtered stimulus (d[n] + d[n-k])/2 instead of raw shaped 
              |                                                                      |
              +------------------- DAC (refp/refn by v, p2) ------------------------+
  clk --[clkgen: p1 p1d p2 p2d rst clk_dig]   en --[bias: beta multiplier]--ib1, ib2
- clk_dig --[stimulus.sv: 1024-bit register, tap 0..15]--test, da, db
+ test_pwr --[testpwr: header, bleeder, rail detector]--vdd_test, test_ok
+ clk_dig --[stimulus.sv on vdd_test: 1024-bit register, tap 0..15]--test, da, db
 ```
 
 ## Ports
@@ -30,15 +31,42 @@ the loop sees the FIR-filtered stimulus (d[n] + d[n-k])/2 instead of raw shaped 
 | refp, refn | in | references, 1.3 V and 0.5 V. refn is also the summing-node level vcmi |
 | clk | in | 1.024 MHz clock, 50% duty, high in phase 1 |
 | en | in | 1 runs, 0 powers down and resets both integrators |
-| test, da, db | in | test mode and the two stimulus bits, changed only on clk_dig |
+| test, da, db | in | test mode and the two stimulus bits from the test logic, changed only on clk_dig and ignored while test_ok is low |
+| test_pwr | in | 1 powers the test logic's rail vdd_test, 0 switches it off |
+| rst_n | in | the chip's reset for the test logic, active low |
 | dout | out | bitstream, 1 for positive full scale, valid from 20 ns after phase 1 starts to the next phase 1 |
-| clk_dig | out | logic clock, rising at the start of phase 2, and the inverted clk while en is low |
+| clk_dig | out | logic clock, rising at the start of phase 2, the inverted clk while en is low, and low while test_ok is low |
+| vdd_test | out | switched supply of the test logic |
+| test_rst_n | out | rst_n gated with test_ok, the test logic's asynchronous reset |
 
-The test logic (`rtl/stimulus.sv`) has clk (clk_dig), rst_n, shift_en, sdi, test_en and
-tap[3:0] as inputs and test, da, db and sdo as outputs. In run mode its 1024-bit register
-rotates once a cycle, da is bit 0 and db is da delayed by tap cycles. shift_en shifts sdi
-in, holds test low and enables sdo. The register is clocked only while shift_en or
-test_en is registered high.
+The test logic (`rtl/stimulus.sv`) has clk (clk_dig), rst_n (test_rst_n), shift_en, sdi,
+test_en and tap[3:0] as inputs and test, da, db and sdo as outputs. In run mode its
+1024-bit register rotates once a cycle, da is bit 0 and db is da delayed by tap cycles.
+shift_en shifts sdi in, holds test low and enables sdo. The register is clocked only
+while shift_en or test_en is registered high.
+
+integrator1, the drawn core, brings out the output plates of Ci1 (fbp, fbn) and both
+ends of the connection from cmfb1 to ota1 (cmfb_sc, cmfb_ota). The modulator joins each
+pair, and the loop benches break the loops there.
+
+## Test logic supply
+
+The register's 1024 kit flip-flops leak several microamps at ff and 85 C, more than
+the power-down limit, so the logic runs from vdd_test, which the testpwr cell switches
+from VDDA.
+
+| Part | Devices | Purpose |
+|---|---|---|
+| header | pfet_01v8_hvt, 4000/0.15 um in 800 fingers | about 1 ohm for the clock edge of the register, 21 nA off at ff_hot |
+| bleeder | nfet_01v8, 1/1 um | holds vdd_test at vss while test_pwr is low, so the header always sees the full supply |
+| decoupling | nfet_01v8 gates, 1600/2 um | 26 pF on vdd_test |
+| rail detector | res_high_po dividers and a comparator | test_ok once vdd_test is above 90% of VDDA, latched until test_pwr falls |
+| gates | transistor-level inverters, a NOR latch and a NAND on VDDA | header and bleeder drive, the test_ok latch and rst_n gated with test_ok |
+
+test_ok, not test_pwr, opens the isolation in swdrv (test, da and db each meet a NAND
+whose other input is test_ok), starts clk_dig and releases the logic's reset. The tester
+raises test_pwr, waits for the register's reset to release, shifts the pattern in and
+raises test_en.
 
 ## Results
 
