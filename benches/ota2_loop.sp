@@ -74,14 +74,14 @@ cw_y2n y2n 0 40f
 * bench-only dc paths, open above 100 Hz. The summing nodes go to vcmi through
 * 10 MH, because a resistor of a gigohm lets gate and junction leakage move them.
 * A dc servo holds each floating cmfb node where the switched-capacitor cmfb
-* settles. It reaches the cmfb and cmref nets inside the integrators by their
-* flattened names, so it must follow any rename there.
+* settles. It reaches the cmref nets and integrator2's cmfb net inside the
+* integrators by their flattened names, so it must follow any rename there.
 ldc1p vg1p refn 10meg
 ldc1n vg1n refn 10meg
 ldc2p vg2p refn 10meg
 ldc2n vg2n refn 10meg
 ecm1 cm1 0 vol='v(xint1.cmref) + (v(y1p) + v(y1n) - v(refp) - v(refn))/2'
-rcm1 cm1 xint1.cmfb 1g
+rcm1 cm1 cmfb1 1g
 ecm2 cm2 0 vol='v(xint2.cmref) + (v(y2p) + v(y2n) - v(refp) - v(refn))/2'
 rcm2 cm2 xint2.cmfb 1g
 
