@@ -40,63 +40,37 @@ and the target then fails.
 Results
 -------
 
-The table is from ``make crossings`` on commit fb60098, with no change to ``cells/``,
-``netlist/`` or ``benches/`` in the working tree. Every figure is from the schematic.
-The whole target took 844 s of user CPU time and 11 s of system time (13 min 52 s of
-wall time) on the shared 8-core machine.
+The table is from ``make crossings`` on commit 5d1f98a, with no change to ``cells/``,
+``netlist/``, ``layout/`` or ``benches/`` in the working tree. integrator1 is simulated
+from its extraction, every other block from its schematic. The small-signal benches
+solve their operating point with ``bypass=0`` (doc/failures.rst). The whole target took
+826 s of user CPU time and 18 s of system time (17 min 45 s of wall time) on the shared
+8-core machine.
 
 ================================== ========= ========== ========== ========== ==========
 Row (unit)                         Limit     ss_cold    ff_hot_1v7 ss_lowrc   ff_highrc
 ================================== ========= ========== ========== ========== ==========
-ota1_gain (dB)                     >= 60     65.7       65.6       67.7       48.3 missed
-ota1_pm (deg)                      >= 55     96.4       87.2       86.6       78.5
-ota1_cm_pm (deg)                   >= 45     78.0       81.0       76.6       76.3
-ota2_pm (deg)                      >= 45     68.7       85.2       89.8       86.1
-ota2_cm_pm (deg)                   >= 45     no value   76.6       69.9       73.0
-int1_settle (ns)                   <= 180    122.7      34.8       71.6       123.2
+ota1_gain (dB)                     >= 60     65.7       65.6       67.7       65.7
+ota1_pm (deg)                      >= 55     92.3       84.3       89.3       83.3
+ota1_cm_pm (deg)                   >= 45     82.0       87.9       80.3       83.4
+ota2_pm (deg)                      >= 45     90.5       85.1       89.8       86.1
+ota2_cm_pm (deg)                   >= 45     69.9       76.6       69.9       73.0
+int1_settle (ns)                   <= 180    114.1      41.6       53.7       93.2
 bias_startup, 1 us ramp (us)       <= 10     0.91       0.37       0.75       0.61
 bias_startup, 100 us ramp (us)     <= 10     0          0          0          0
 wake (us)                          <= 10     5.09       5.09       5.09       5.09
 reset_length (cycles)              3         3          3          3          3
-phase_gap (ns)                     >= 5      8.32       5.53       5.77       7.83
-phase_gap_max (ns)                 <= 10     8.41       5.59       5.83       7.89
-delayed_fall (ns)                  >= 3      4.62       3.11       3.13       4.46
-delayed_fall_max (ns)              <= 5      4.66       3.15       3.16       4.49
+phase_gap (ns)                     >= 5      8.61       5.74       6.05       8.02
+phase_gap_max (ns)                 <= 10     8.66       5.76       6.09       8.07
+delayed_fall (ns)                  >= 3      4.65       3.14       3.15       4.46
+delayed_fall_max (ns)              <= 5      4.69       3.17       3.19       4.50
 ================================== ========= ========== ========== ========== ==========
 
-Every figure without a note is met. The bias current 40 us after the ramp was 3.23,
-6.07, 4.00 and 2.99 uA at the four crossings. The delayed fall at ff_hot_1v7 and
-ss_lowrc has 0.11 to 0.13 ns of margin above its 3 ns limit.
+Every figure is met. The bias current 40 us after the ramp was 3.23, 6.07, 4.00 and
+2.99 uA at the four crossings. The delayed fall at ff_hot_1v7 and ss_lowrc has 0.14 to
+0.15 ns of margin above its 3 ns limit, the least of any row here.
 
-False operating points
-----------------------
-
-The miss at ff_highrc and the missing value at ss_cold are not circuit failures. They
-come from the DC operating point of the small-signal benches, which ngspice solves with
-the sign-off option ``bypass=1``. At these corners the solver reports convergence on a
-point that breaks Kirchhoff's current law in the bias generator. At ss_cold in ota2_cm,
-for example, XM1 of the bias cell sources 5.5 uA into node ng while the diode XM3
-sinks 0.4 nA, nres sits at 4.4 mV instead of 85 mV, and every ota2 current source is
-off (tail 0.9 pA). The common-mode loop gain then never crosses 0 dB. In ota1_loop at
-ff_highrc the same state leaves the output common mode at 0.76 V and the phase-2 loop
-gain at 40.6 dB with a 0.46 MHz crossover. In ota2_loop at ss_cold it reads a phase-1
-crossover of 0.11 MHz, and the 68.7 degrees in the table is measured on that point.
-
-The same decks with ``.option bypass=0`` after the header converge to the running
-bias (nres 78.6 to 84.9 mV) at every sign-off corner and every crossing, and give
-the figures below. They are copies outside the tree, run with ``signoff sim`` on the
-same commit, and are not part of ``make crossings``.
-
-================== ======= ========== ======== =========
-Row (unit)         ss_cold ff_hot_1v7 ss_lowrc ff_highrc
-================== ======= ========== ======== =========
-ota1_gain (dB)     65.7    65.6       67.7     65.7
-ota1_pm (deg)      96.4    87.2       86.5     85.5
-ota1_cm_pm (deg)   78.0    80.9       76.6     76.3
-ota2_pm (deg)      90.5    85.2       89.8     86.1
-ota2_cm_pm (deg)   69.9    76.6       69.9     73.0
-================== ======= ========== ======== =========
-
-int1_settle at ss_cold gave 122.3 ns with ``bypass=0`` against 124.5 ns with the
-sign-off options on the previous integrator1 netlist, so the transient benches are not
-affected in the same way.
+A first run of the target on commit fb60098, with the sign-off's ``bypass=1`` in every
+bench and the schematic integrator1, printed no ota2_cm_pm at ss_cold and 48.3 dB of
+ota1 gain at ff_highrc. Both came from a false operating point of the bias cell, which
+doc/failures.rst describes with its fix.

@@ -243,3 +243,12 @@ cut's own runs are listed with them (F1 to F4).
      - integrator1 brings out both ends of the cmfb1 to ota1 connection (cmfb_sc and
        cmfb_ota), which the modulator joins, as it does with the Ci1 output plates.
      - Row ota1_cm_pm on the extracted integrator1 at every corner.
+   * - F7
+     - low
+     - In the drawn integrator1 the wiring of half A of each side's sub-DCC carries about
+       4 fF more than that of half B, because in A B B A the A nets reach the outer units,
+       so the halves of one side differ by 0.6 to 0.7%.
+     - Open. The two sides cancel to 0.04% in the differential charge. Tracks of equal span
+       for both halves changed the couplings and gave 1.5%, so they were not kept.
+     - subdcc_match (row subdcc_mismatch of the project over six samples, and its per-side
+       figures), listed in signoff/pending.

@@ -135,7 +135,7 @@ from zero bias can take for convergence. The four small-signal benches (ota1_loo
 ota2_loop, ota1_cm, ota2_cm) now set bypass=0 in their own decks, and converge to the
 running bias (nres 78.6 to 84.9 mV) at every corner and crossing. The transient benches
 keep bypass=1, because each starts from a ramped supply and its figures agreed within
-2 ns (int1_settle) with bypass=0.
+2.2 ns (int1_settle at ss_cold) with bypass=0.
 
 Droop bench out of memory
 -------------------------
