@@ -20,10 +20,11 @@ rrstn rst_n 0 1k
 xmod vdd 0 inp inn refp refn clk en test da db dout clk_dig
 + test_pwr rst_n vdd_test test_rst_n modulator
 
-* en at 1 us, 12 wake-up cycles, 16 settling cycles, 128 averaged
-.csparam tstop={ten+157*tclk}
-.csparam mean_from={ten+29*tclk}
-.csparam mean_to={ten+157*tclk}
+* en at 1 us, 6 wake-up cycles (the first valid bit follows the sixth clock edge at every
+* corner), 16 settling cycles, 128 averaged
+.csparam tstop={ten+151*tclk}
+.csparam mean_from={ten+23*tclk}
+.csparam mean_to={ten+151*tclk}
 .control
 set num_threads=1
 save v(clk) v(dout) v(xmod.y1p) v(xmod.y1n) v(xmod.vg1p) v(xmod.vg1n) v(en) v(xmod.rst) v(xmod.p1) v(xmod.p2) v(xmod.p1d) v(xmod.p2d)

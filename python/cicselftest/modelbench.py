@@ -19,7 +19,7 @@ from cicselftest.dcmean import RecordError, bitstream, read_columns, read_record
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "modulator_dc.sp"
 ENABLE_S = 1e-6
-SKIP_CYCLES = 28
+SKIP_CYCLES = 22
 PERIOD_S = 976.5625e-9
 RESET_CYCLES = 3
 MEAN_CYCLES = 128
