@@ -252,3 +252,13 @@ cut's own runs are listed with them (F1 to F4).
        for both halves changed the couplings and gave 1.5%, so they were not kept.
      - subdcc_match (row subdcc_mismatch of the project over six samples, and its per-side
        figures), listed in signoff/pending.
+   * - F8
+     - high
+     - With the extracted integrator1 the DC conversion at tt is off by -0.87, -0.91 and
+       -1.01% FS at +0.5, 0 and -0.5 FS, a constant offset of about 7 mV at the input,
+       against 0.05% at most on the schematic.
+     - Open. The model bench keeps integrator1's schematic until the layout is mended.
+       Test mode, where the input switches stay open, is not affected, which points at
+       the input switch lines s_in and s_inb coupling unequally into the two sides.
+     - Model bench on the extraction (listed in signoff/pending).
+

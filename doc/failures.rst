@@ -144,3 +144,17 @@ The first testpwr droop runs at ss_cold and ff_hot were started together and the
 killed the ff_hot one at 13.4 GB. Every kit transistor instance carries its own copy of
 its model card, so the 1024 flip-flops as transistors take about 14 GB in one ngspice.
 `make droop` runs the two corners one after the other, and the bench stays out of CI.
+
+Offset of the drawn first integrator
+------------------------------------
+
+With the extracted integrator1 in the model bench, the DC conversion at tt read a mean
+of 0.4913, -0.0091 and -0.5101 FS for inputs of +0.5, 0 and -0.5 FS, a constant offset
+of about -0.9% FS, where the schematic gives at most 0.05%. The mean moved by no more
+than 0.1% when the averaging window started anywhere from 16 to 22 cycles after the
+enable, and ota1's own offset at the summing nodes stayed under 0.1 mV, so the error is
+charge that the drawn wiring adds on one side only. d3t_dc runs the same extracted
+block with the input switches open and reads 0.096% FS, as on the schematic, so the
+input switch gate lines s_in and s_inb are the first suspects. The model bench keeps
+integrator1's schematic until the layout is mended.
+

@@ -70,78 +70,175 @@ raises test_en.
 
 ## Results
 
-Every figure below is from the schematic (xschem leaf cells with the PDK's junction areas,
-SPICE levels above them, estimated wire loads), simulated by `signoff`. Nothing is drawn
-or extracted yet. Run A is `bash .ci/run` on a clean clone of commit 0e3c8d9 with an
-empty HOME, which ran `signoff run signoff/modulator.toml` whole. Run B is
-`signoff sim signoff/modulator.toml supply --corner tt` and `--corner ff_hot` after the
-supply deck was corrected (see doc/failures.rst), because run A read the power-down
-current during start-up.
+Run C is `bash .ci/run` on a clean clone of commit 8160425 with an empty HOME, which ran
+`signoff run` on signoff/integrator1.toml and signoff/modulator.toml whole. Its last
+lines are SIGNOFF PASS for integrator1 and SIGNOFF OPEN for the modulator, whose open
+items are all in `signoff/pending`. integrator1 is simulated from its extraction in
+every bench that instantiates it, except the model bench (rows dc_conversion and
+dc_conversion_mismatch), and every other block from its schematic (xschem leaf cells
+with the PDK's junction areas, SPICE levels above them, estimated wire loads between
+the blocks). Run F is `signoff sim signoff/modulator.toml BENCH --corner CORNER
+--schematic` on the same commit, which puts integrator1's schematic back for the rows
+that it holds.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Run |
 |---|---|---|---|---|---|---|
-| dc_conversion, vin -0.5 / 0 / +0.5 (% FS) | ≤ 1 | 0.048 / 0 / 0.048 | 0 / 0 / 0.144 | 0 / 0 / 0 | 0 / 0 / 0 | A |
-| dc_conversion_mismatch, 6 samples at vin 0 (% FS) | ≤ 1 | 0.048 to 0.337 | | | | A |
-| d3t_conversion, +0.5 FS stimulus, tap 1 (% FS) | ≤ 1 | 0.865 | | | | A |
-| int1_settle, u = +1 against v = -1 (ns) | ≤ 180 | 52.0 | 118.4 | 69.1 | 32.3 | A |
-| ota1_gain, lower of p1 and p2 (dB) | ≥ 60 | 66.1 | 64.5 | 65.5 | 64.0 | A |
-| ota1_pm, lower of p1 and p2 (deg) | ≥ 55 | 86.0 | 95.6 | 93.3 | 82.7 | A |
-| ota1_cm_pm (deg) | ≥ 45 | 79.5 | 78.3 | 79.6 | 81.3 | A |
-| ota2_pm (deg) | ≥ 45 | 85.6 | 90.5 | 87.6 | 84.6 | A |
-| ota2_cm_pm (deg) | ≥ 45 | 75.1 | 69.9 | 73.2 | 77.5 | A |
-| wake, enable to valid bitstream (us) | ≤ 10 (stretch ≤ 4) | 4.11 | 5.09 | 5.09 | 5.09 | A |
-| bias_startup, 1 us / 100 us ramp (us) | ≤ 10 | 0.43 / 0 | 0.83 / 0 | 0.49 / 0 | 0.29 / 0 | A |
-| idd_active (uA) | ≤ 400 at tt | 231.5 | | | 359.1 | B |
-| idd_pd (uA) | ≤ 2 at ff_hot | 0.17 | | | 0.31 | B |
-| vg2_hold, 1 fC a cycle for 60 cycles (mV, own row) | ≤ 25 at tt | 14.3 | | | | A |
+| dc_conversion, vin -0.5 / 0 / +0.5 (% FS) | ≤ 1 | 0.096 / 0.000 / 0.048 | 0.048 / 0.048 / 0.000 | 0.000 / 0.048 / 0.000 | 0.000 / 0.048 / 0.048 | C |
+| dc_conversion_mismatch, 6 samples at vin 0 (% FS) | ≤ 1 | 0.096 to 0.433 | | | | C |
+| d3t_conversion, step +0.5 to -0.5 FS, tap 15 (% FS) | ≤ 1 | 0.0962 | | | | C |
+| int1_settle, extracted (ns) | ≤ 180 | 58.0 | 112.3 | 76.1 | 38.4 | C |
+| int1_settle, schematic (ns) | ≤ 180 | 50.2 | 124.1 | 71.6 | 31.7 | F |
+| ota1_gain, lower of p1 and p2, extracted (dB) | ≥ 60 | 67.6 | 65.7 | 67.1 | 66.0 | C |
+| ota1_gain, schematic (dB) | ≥ 60 | 67.6 | 65.7 | 67.1 | 66.0 | F |
+| ota1_pm, lower of p1 and p2, extracted (deg) | ≥ 55 | 84.3 | 92.3 | 89.8 | 82.1 | C |
+| ota1_pm, schematic (deg) | ≥ 55 | 87.6 | 96.5 | 95.3 | 83.9 | F |
+| ota1_cm_pm, extracted (deg) | ≥ 45 | 86.2 | 82.0 | 84.3 | 88.7 | C |
+| ota1_cm_pm, schematic (deg) | ≥ 45 | 79.3 | 78.3 | 79.8 | 81.1 | F |
+| ota2_pm (deg) | ≥ 45 | 85.6 | 90.5 | 87.6 | 84.6 | C |
+| ota2_cm_pm (deg) | ≥ 45 | 75.1 | 69.9 | 73.2 | 77.5 | C |
+| wake, enable to valid bitstream (us) | ≤ 10 (stretch ≤ 4) | 5.09 | 5.09 | 5.09 | 5.09 | C |
+| bias_startup, 1 us / 100 us ramp (us) | ≤ 10 | 0.39 / 0.00 | 0.91 / 0.00 | 0.49 / 0.00 | 0.29 / 0.00 | C |
+| idd_active (uA) | ≤ 400 at tt | 231.7 | | | | C |
+| idd_pd, test_pwr low (uA) | ≤ 2 at ff_hot | | | | 0.93 | C |
+| vg2_hold, 1 fC a cycle for 60 cycles (mV, own) | ≤ 25 at tt | 13.1 | | | | C |
+| d3t_sequence (cycles, own) | 0 at tt | 0 | | | | C |
+| reset_length (cycles, own) | 3 | 3 | 3 | 3 | 3 | C |
+| phase_gap (ns, own) | ≥ 5 | 6.72 | 8.60 | 8.49 | 5.86 | C |
+| phase_gap_max (ns, own) | ≤ 10 | 6.75 | 8.66 | 8.53 | 5.87 | C |
+| delayed_fall (ns, own) | ≥ 3 | 3.69 | 4.64 | 4.66 | 3.25 | C |
+| delayed_fall_max (ns, own) | ≤ 5 | 3.73 | 4.68 | 4.70 | 3.26 | C |
+| test_rail_order (ns, own) | ≥ 0 | 5.2 | 6.6 | 7.6 | 4.3 | C |
+| test_isolation (mV, own) | ≤ 100 | 1.46 | 1.31 | 1.91 | 1.54 | C |
+| stimulus_isolation (mV, own) | ≤ 100 | 0.29 | 0.24 | 0.28 | 0.09 | C |
+| isolation_crossover (nA, own) | -100 to 100 | -43.9 | -29.7 | -25.9 | -57.5 | C |
+| subdcc_mismatch, 6 samples (%, own) | -0.9 to 0.9 | 0.035 to 0.071 | | | | C |
 
-The ff_hot transistor figures come from runs at ngspice's default reltol, at which the
-clkgen flip-flops miscount the reset cycles in simulation (signoff/pending,
-sim-reltol-ff_hot). In the first integrator the worst test-mode step moves y1 by 0.319 to 0.320 V
-differential (0.400 FS by design) at every corner. ota1's loop gain crosses 0 dB with
-beta x GBW of 37 MHz at ss_cold against the 10.6 MHz of the budget, and phase 1 gives the
-lower phase margin at every corner (82.7 to 95.6 degrees against 102.8 to 109.6 in phase 2).
+The drawn integrator1 covers 47,422 um² (the sign-off's figure) and has zero DRC errors
+in KLayout and Magic and an LVS match (run C). On its extraction the ota1 phase margin
+is 2 to 6 degrees lower than on the schematic, the common-mode loop crosses over at
+12.2 MHz instead of 21.9 MHz at tt with more phase margin, and the settling is 4 to 8 ns
+slower at tt, ss_hot and ff_hot and 12 ns faster at ss_cold. The DC conversion on the
+extraction is 0.9% FS off (signoff/pending, row model-extracted), so the model bench
+still runs the schematic.
 
-The D3T figure has little margin. An ideal loop fed the same stimulus spreads by up to
-0.48% FS over start states for this window, and the rest of the 0.865% is not yet
-explained.
+Every row that run C simulates is met at every corner. The stretch row
+for wake-up (4 us) is missed, as the section on wake-up explains. The rows of the model,
+the sine fit, the logic bench and the flow are not built yet and stand in
+signoff/pending with the other open items.
 
-Rows that stand open are listed, with their reasons, in `signoff/pending`. The model
-rows (sndr_peak, d3t_sndr_delta, model_agreement), the sine-fit row, the logic bench,
-the flow and the layout of integrator1 are not built yet. The stretch row for wake-up
-(4 us) is missed at every corner, as the reset sequence of three cycles after a two-flop
-synchroniser predicts.
+![integrator1 layout](doc/integrator1_layout.png)
+
+## Test logic rail
+
+The droop of vdd_test under the register's clock edges is measured by `make droop`,
+which runs benches/testpwr_droop.sp at ss_cold and ff_hot with the 1024 kit flip-flops as
+transistors (written by scripts/register_flops.py), every one toggling on each edge. One
+corner takes about 16 CPU-minutes and 14 GB, so the bench is kept out of CI. Run D is
+`signoff sim benches/testpwr.toml testpwr_droop --corner CORNER --samples 0` on the
+circuit of commit 15d5b3e, whose testpwr is the one committed.
+
+| Figure | Limit (own row) | ss_cold | ff_hot | Run |
+|---|---|---|---|---|
+| droop of vdd_test below VDDA (%) | ≤ 10 | 4.19 | 9.51 | D |
+| droop (mV) | | 71.2 | 180.6 | D |
+| register current while rotating (uA) | | 29.2 | 37.7 | D |
+| charge of one clock edge (pC) | | 17.6 | 21.9 | D |
+
+The ff_hot droop meets its limit with 0.5% of VDDA to spare. The routed register's own
+rail and decoupling cells, which would add to the 26 pF of testpwr, are not counted.
+
+testpwr_up raises test_pwr with rst_n high and the phases of a running conversion. At
+every corner test_ok rises 4 to 8 ns after vdd_test reaches 90% of VDDA (run C), the isolated
+test control and the stimulus switch gates stay within 2 mV of ground until then, and
+swdrv's supply current moves by less than 60 nA while the rail charges (the rising
+inputs couple charge back, so the change is negative). The header and bleeder draw
+21 nA at ff_hot with test_pwr low, which row idd_pd includes.
+
+## Wake-up
+
+The 4 us stretch row for wake-up is missed at every corner, and the reset sequence keeps
+its three cycles. The two-flop synchroniser and three reset cycles put the first valid
+bit at 5.09 us. The wakeup records of run C, read once a cycle as the wakeup bench reads
+them, show why fewer reset cycles would not do:
+
+| Read after the enable (us) | 1.18 | 2.16 | 3.14 | 4.11 |
+|---|---|---|---|---|
+| rst | high | high | high | high |
+| largest common-mode error, tt (mV) | 456 | 560 | 147 | 33 |
+| largest common-mode error, ss_cold (mV) | 456 | 42 | 9 | 3 |
+| largest common-mode error, ss_hot (mV) | 505 | 249 | 64 | 16 |
+| largest common-mode error, ff_hot (mV) | 403 | 218 | 56 | 13 |
+
+The error is taken against the last read of the record, over both integrators' outputs
+and summing nodes, and the bitstream counts as valid once every one stays within 50 mV.
+After two reset cycles (the read at 3.14 us) tt still holds 0.15 V and ss_hot and
+ff_hot about 60 mV, so the third cycle is needed, and the earliest read after it is
+5.09 us.
+
+## CPU time
+
+A 20-cycle run of the whole modulator at tt (benches/timed_run.sp) is measured with
+`scripts/cpu_cycle.sh ROOT N`, which runs N copies at once and reads the time points,
+rejected points and Newton iterations from ngspice's `rusage all`. ngspice 45 on this
+machine reports wall time in rusage, so the CPU time is user plus system time of each
+`signoff sim` from time(1). Before is commit 2a6cbf7 (kit inv_16 phase drivers, default
+tolerances, with its deck's `rusage totaltime` changed to `rusage all`), after is commit
+8160425.
+
+| Circuit | Transistors | Time points | Rejected | Newton iterations |
+|---|---|---|---|---|
+| before | clkgen 682, swdrv 150 | 7914 | 2486 | 36955 |
+| after | clkgen 292, swdrv 106, testpwr 45 | 12375 | 3664 | 50941 |
+
+| Run (clock time) | Before, CPU s a cycle | After, CPU s a cycle |
+|---|---|---|
+| alone, 13:39 and 14:30 | 3.92 | 3.64 (commit 15d5b3e) |
+| one of eight, 13:40 and 13:44 | 5.07 (4.97 to 5.21) | 3.89 (3.86 to 3.93, commit 15d5b3e) |
+| alone, 17:08 | | 7.45 |
+| one of eight, 17:10 | | 7.51 (6.77 to 8.59) |
+| alone, 17:13 and 17:16 | 7.01 | |
+| alone, 17:18 and 17:19 | 6.89 | 4.37 |
+
+The same run on the same circuit took 3.64 and 7.45 s a cycle three hours apart on an
+idle machine, so the speed of this machine moves by a factor of two, and single timings
+do not separate the circuits. The deterministic counts do: the charge tolerance that
+keeps clkgen's reset count right (chgtol 1e-15 C) takes 56% more time points and 38%
+more Newton iterations, and bypass=1 with the lighter phase drivers pays for them, but
+the cost a cycle has not fallen to the third that was aimed at.
+
+`.ci/run` on a clean clone of commit 8160425 with an empty HOME (run C) took 242
+CPU-minutes (14,454 s user and 64 s system) and 55 min 24 s of wall time on this 8-core
+machine, measured with `/usr/bin/time`. That misses the budget of 200 CPU-minutes. The
+same command on commit eec5f59, an hour earlier, took 218 CPU-minutes and 46 min. The
+transistor DC conversions of the model bench (18 runs of 151 to 157 cycles) take three
+quarters of it. The attempts to cut it are recorded in signoff/pending (row ci-cpu).
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on this machine, along with
-xschem, ngspice (with d_cosim and Icarus's libvvp), Icarus Verilog, Yosys and the sky130A
-PDK under `$PDK_ROOT`. `signoff run signoff/modulator.toml` runs every bench at the
-corners and holds each figure to the specification. Only its last line `SIGNOFF PASS`
-means signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+xschem, ngspice (with d_cosim and Icarus's libvvp), Icarus Verilog, Yosys, Magic, KLayout
+and the sky130A PDK under `$PDK_ROOT`. `signoff run signoff/modulator.toml` runs every
+bench at the corners and holds each figure to the specification, and
+`signoff run signoff/integrator1.toml` checks the drawn integrator1 (DRC in KLayout and
+Magic, LVS, int1_settle on its extraction). Only the last line `SIGNOFF PASS` means
+signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`, which is printed at the end of every test run.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make` | netlists every xschem cell, builds the D3T co-simulation and runs the DC conversion at tt |
+| `make` | netlists every xschem cell, draws integrator1, builds the D3T co-simulation and runs the DC conversion at tt |
 | `make test` | what CI runs: build everything, the Python tests, then `signoff run` on each configuration in `signoff/` and the open items |
 | `make timed` | the 20-cycle whole-modulator run at ss_cold |
+| `make droop` | the test rail droop at ss_cold and ff_hot, outside CI |
+| `make crossings` | each block's shortest bench at the corner crossings of doc/crossings.rst, outside CI |
+| `make picture` | doc/integrator1_layout.png from the drawn GDS |
+| `scripts/cpu_cycle.sh ROOT N` | CPU a cycle of N concurrent whole-modulator runs |
 | `signoff sim signoff/modulator.toml BENCH --corner tt` | one bench at one corner |
 
 The test command is `make test`. `.ci/run` installs the Python packages (numpy, scipy,
 pytest) and calls it.
-
-## CPU time
-
-A 20-cycle run of the whole modulator at ss_cold (`make timed`, one ngspice thread, Gear
-integration, KLU) took 171 s of CPU and 200 s of wall time on this 8-core machine, with
-five other simulations running beside it. A DC conversion run covers 157 cycles, about
-21 minutes of CPU at that rate. `signoff run` makes 19 such runs (12 for dc_conversion,
-6 mismatch samples and d3t_dc) beside the shorter benches, which projects to about 70
-minutes on 8 cores. Run A took 63 minutes of wall time and 409 minutes of CPU, over
-the 30 minutes that CI aims at.
 
 ## Layout of the tree
 
@@ -149,8 +246,10 @@ the 30 minutes that CI aims at.
 |---|---|
 | `cells/` | leaf cells as xschem schematics |
 | `netlist/` | integrator1, integrator2 and modulator as SPICE |
+| `layout/integrator1.tcl` | the drawn first integrator, a Magic script |
 | `rtl/stimulus.sv` | stimulus register, delay tap and mode control |
-| `python/cicselftest/` | stimulus encoder, DC mean and wake-up measurements |
-| `benches/` | ngspice testbenches, one for each bench of the sign-off |
-| `signoff/` | sign-off configuration, the locked limits and the open items |
-| `doc/` | design review table and design failures |
+| `python/cicselftest/` | stimulus encoder, DC mean, phase and wake-up measurements, the model bench |
+| `benches/` | ngspice testbenches, and the configurations of the runs kept out of CI |
+| `scripts/` | netlist check, register generator, layout picture, CPU measurement |
+| `signoff/` | sign-off configurations, the locked limits and the open items |
+| `doc/` | design review table, design failures, corner crossings, layout picture |
