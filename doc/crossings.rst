@@ -40,11 +40,11 @@ and the target then fails.
 Results
 -------
 
-The table is from ``make crossings`` on commit 5d1f98a, with no change to ``cells/``,
+The table is from ``make crossings`` on commit 33c216c, with no change to ``cells/``,
 ``netlist/``, ``layout/`` or ``benches/`` in the working tree. integrator1 is simulated
 from its extraction, every other block from its schematic. The small-signal benches
 solve their operating point with ``bypass=0`` (doc/failures.rst). The whole target took
-826 s of user CPU time and 18 s of system time (17 min 45 s of wall time) on the shared
+897 s of user CPU time and 14 s of system time (14 min 48 s of wall time) on the shared
 8-core machine.
 
 ================================== ========= ========== ========== ========== ==========
@@ -55,15 +55,15 @@ ota1_pm (deg)                      >= 55     92.3       84.3       89.3       83
 ota1_cm_pm (deg)                   >= 45     82.0       87.9       80.3       83.4
 ota2_pm (deg)                      >= 45     90.5       85.1       89.8       86.1
 ota2_cm_pm (deg)                   >= 45     69.9       76.6       69.9       73.0
-int1_settle (ns)                   <= 180    114.1      41.6       53.7       93.2
+int1_settle (ns)                   <= 180    112.3      42.2       52.1       92.2
 bias_startup, 1 us ramp (us)       <= 10     0.91       0.37       0.75       0.61
 bias_startup, 100 us ramp (us)     <= 10     0          0          0          0
 wake (us)                          <= 10     5.09       5.09       5.09       5.09
 reset_length (cycles)              3         3          3          3          3
-phase_gap (ns)                     >= 5      8.61       5.74       6.05       8.02
+phase_gap (ns)                     >= 5      8.60       5.74       6.06       8.03
 phase_gap_max (ns)                 <= 10     8.66       5.76       6.09       8.07
-delayed_fall (ns)                  >= 3      4.65       3.14       3.15       4.46
-delayed_fall_max (ns)              <= 5      4.69       3.17       3.19       4.50
+delayed_fall (ns)                  >= 3      4.64       3.14       3.15       4.47
+delayed_fall_max (ns)              <= 5      4.69       3.17       3.18       4.50
 ================================== ========= ========== ========== ========== ==========
 
 Every figure is met. The bias current 40 us after the ramp was 3.23, 6.07, 4.00 and
