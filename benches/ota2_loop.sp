@@ -92,13 +92,22 @@ rcm2 cm2 xint2.cmfb 1g
 
 .control
 set num_threads=1
-save y2p y2n fb2p fb2n vtp#branch vtn#branch
+save y2p y2n fb2p fb2n vtp#branch vtn#branch y1p y1n
 set ok = 1
 
 * output common mode of the operating point, phase 2
 op
 let out_cm_v = (v(y2p) + v(y2n))/2
 echo "out_cm_v = $&out_cm_v"
+
+* both servos must hold their outputs near 0.9 V; a servo on a net name that the
+* integrator no longer has floats, and the loop then opens on a wrong bias point
+let cm_y1 = (v(y1p) + v(y1n))/2
+let cm_y2 = (v(y2p) + v(y2n))/2
+if cm_y1 < 0.8 or cm_y1 > 1.0 or cm_y2 < 0.8 or cm_y2 > 1.0
+  echo "output common modes $&cm_y1 V and $&cm_y2 V are off 0.9 V: a dc servo is not on its net"
+  set ok = 0
+end
 
 foreach cfg 2 1
   if $cfg = 2
