@@ -158,3 +158,14 @@ block with the input switches open and reads 0.096% FS, as on the schematic, so 
 input switch gate lines s_in and s_inb are the first suspects. The model bench keeps
 integrator1's schematic until the layout is mended.
 
+
+Loop bench servo left on a renamed net
+--------------------------------------
+
+After integrator1's cmfb net was split into the ports cmfb_sc and cmfb_ota, ota1_loop
+read 5.5 dB of gain with the outputs at 1.66 V. Its dc servo was still joined to
+xint1.cmfb, a net that no longer existed, and ngspice made that name a new floating
+node without a word. The servo now drives the top-level net cmfb1, and ota1_loop and
+ota2_loop print no gain or margin unless both stages' output common modes lie within
+0.1 V of 0.9 V. A copy of ota1_loop with integrator2's servo moved to a wrong name
+printed no figure.
