@@ -135,7 +135,8 @@ which runs benches/testpwr_droop.sp at ss_cold and ff_hot with the 1024 kit flip
 transistors (written by scripts/register_flops.py), every one toggling on each edge. One
 corner takes about 16 CPU-minutes and 14 GB, so the bench is kept out of CI. Run D is
 `signoff sim benches/testpwr.toml testpwr_droop --corner CORNER --samples 0` on the
-circuit of commit 15d5b3e, whose testpwr is the one committed.
+schematic of testpwr and the kit flip-flops of commit 15d5b3e, whose testpwr is the one
+committed.
 
 | Figure | Limit (own row) | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
@@ -182,8 +183,9 @@ A 20-cycle run of the whole modulator at tt (benches/timed_run.sp) is measured w
 rejected points and Newton iterations from ngspice's `rusage all`. ngspice 45 on this
 machine reports wall time in rusage, so the CPU time is user plus system time of each
 `signoff sim` from time(1). Before is commit 2a6cbf7 (kit inv_16 phase drivers, default
-tolerances, with its deck's `rusage totaltime` changed to `rusage all`), after is commit
-8160425.
+tolerances, with its deck's `rusage totaltime` changed to `rusage all`, every block from
+its schematic), after is commit 8160425 (integrator1 extracted, the rest from the
+schematic).
 
 | Circuit | Transistors | Time points | Rejected | Newton iterations |
 |---|---|---|---|---|
