@@ -218,8 +218,10 @@ cut's own runs are listed with them (F1 to F4).
      - At ff_hot and ngspice's default tolerances clkgen's reset counter flipped state
        between clock edges, so rst fell after one cycle and every ff_hot figure of the
        first cut came from a run whose reset sequence was not the design's.
-     - Every run uses chgtol = 1e-15 C (doc/failures.rst). Benches that give sign-off
-       figures from whole-circuit runs print nothing when the reset count is not three.
+     - The counter is built from latch pairs on the non-overlapping phases, and every run
+       uses chgtol = 5e-15 C, which also keeps the kit synchroniser right
+       (doc/failures.rst). Benches that give sign-off figures from whole-circuit runs
+       print nothing when the reset count is not three.
      - Row reset_length of the project at every corner, and the guards in model, supply,
        int1_settle, vg2_hold and d3t_dc.
    * - F4
@@ -245,20 +247,19 @@ cut's own runs are listed with them (F1 to F4).
      - Row ota1_cm_pm on the extracted integrator1 at every corner.
    * - F7
      - low
-     - In the drawn integrator1 the wiring of half A of each side's sub-DCC carries about
+     - In the drawn integrator1 the wiring of half A of each side's sub-DCC carried about
        4 fF more than that of half B, because in A B B A the A nets reach the outer units,
-       so the halves of one side differ by 0.6 to 0.7%.
-     - Open. The two sides cancel to 0.04% in the differential charge. Tracks of equal span
-       for both halves changed the couplings and gave 1.5%, so they were not kept.
+       so the halves of one side differed by 0.6 to 0.7%.
+     - The plate tracks are fixed, shared by both sides and shielded from the top plates,
+       and the bottom-plate strips are turned so that each half faces two top plates
+       (doc/failures.rst).
      - subdcc_match (row subdcc_mismatch of the project over six samples, and its per-side
-       figures), listed in signoff/pending.
+       figures).
    * - F8
      - high
-     - With the extracted integrator1 the DC conversion at tt is off by -0.87, -0.91 and
+     - With the extracted integrator1 the DC conversion at tt was off by -0.87, -0.91 and
        -1.01% FS at +0.5, 0 and -0.5 FS, a constant offset of about 7 mV at the input,
-       against 0.05% at most on the schematic.
-     - Open. The model bench keeps integrator1's schematic until the layout is mended.
-       Test mode, where the input switches stay open, is not affected, which points at
-       the input switch lines s_in and s_inb coupling unequally into the two sides.
-     - Model bench on the extraction (listed in signoff/pending).
-
+       because s_in coupled 4.2 fF into one top plate and 0.2 fF into its mirror image.
+     - The top plates have shielded tracks of their own, and the model bench runs the
+       extracted integrator1.
+     - Rows dc_conversion and dc_conversion_mismatch on the extraction.

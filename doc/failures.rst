@@ -92,9 +92,18 @@ flip-flops did not cure it, and neither did the leaner phase drivers.
 
 A sweep on clkgen alone with its phase loads counted right at every corner with
 chgtol = 2e-15 and miscounted at tt and ff_hot with 3e-15. Raising trtol from 7 to 14
-broke the count again even at 5e-16. Every run now uses chgtol = 1e-15 with the default
-trtol, and the wakeup bench holds the reset length to three cycles at every corner (row
-reset_length). The benches that give sign-off figures from a whole-circuit run (model,
+broke the count again even at 5e-16. The tolerance of 1e-15 that was first chosen cost
+56% more time points than the default.
+
+The counter's three kit flip-flops and the one that released rst were then replaced by
+three stages of latch pairs, each a latch open in phase 2 followed by one open in phase
+1. The phases never overlap, so no stage can pass its input on within one edge, whatever
+the time step. With the default tolerance the count was then three at every corner, but
+at ff_hot the kit flip-flops of the enable synchroniser passed en through both stages on
+one edge, and phase 2 started half a cycle early. With chgtol = 5e-15 the wakeup bench
+reads three reset cycles and a first valid bit at 5.09 us at all four corners, and a
+20-cycle run at tt takes 33,376 Newton iterations instead of 47,895 at 1e-15. Every run
+uses 5e-15. The benches that give sign-off figures from a whole-circuit run (model,
 supply, int1_settle, vg2_hold) print no figure when rst does not fall after exactly
 three phase-2 cycles.
 
@@ -152,12 +161,34 @@ With the extracted integrator1 in the model bench, the DC conversion at tt read 
 of 0.4913, -0.0091 and -0.5101 FS for inputs of +0.5, 0 and -0.5 FS, a constant offset
 of about -0.9% FS, where the schematic gives at most 0.05%. The mean moved by no more
 than 0.1% when the averaging window started anywhere from 16 to 22 cycles after the
-enable, and ota1's own offset at the summing nodes stayed under 0.1 mV, so the error is
-charge that the drawn wiring adds on one side only. d3t_dc runs the same extracted
-block with the input switches open and reads 0.096% FS, as on the schematic, so the
-input switch gate lines s_in and s_inb are the first suspects. The model bench keeps
-integrator1's schematic until the layout is mended.
+enable, and ota1's own offset at the summing nodes stayed under 0.1 mV, so the error was
+charge that the drawn wiring added on one side only. d3t_dc, which runs the same block
+with the input switches open, read 0.096% FS as on the schematic.
 
+The extracted netlist showed 4.2 fF from s_in to the n-side top plate of half B against
+0.2 fF on the p side. The left-edge packing of bus B had put that plate's track next to
+the s_in track on the n side and far from it on the p side. The top plate floats from
+the fall of p1 to the rise of p2, and s_in falls in that interval, so about 7.5 fC
+stayed on one side each cycle, 7 mV at the input. The sub-DCC plates now have fixed
+tracks shared by both sides, the top plates between two vss shield tracks. The coupling
+from s_in is 0.18 to 0.20 fF on all four top plates, and the model bench, which now
+runs the extracted integrator1, reads at most 0.05% FS at tt.
+
+Sub-DCC halves unequal in the drawn block
+-----------------------------------------
+
+subdcc_match on the first drawn integrator1 gave half A 0.6 to 0.7% more capacitance
+than half B on each side. A top plate's track ran beside its own bottom plate's track
+over a length set by the positions of its units, longer for A, whose units sit at both
+ends of A B B A. With the plate tracks apart, B came out 0.2 to 0.5% larger. Both top
+plates of a side join vcmi in phase 1 and the summing node in phase 2, so a bottom plate
+adds every coupling it has to either top plate to its half. The bottom plate nearer the
+top-plate tracks shielded the other, and each unit's bottom-plate strip faces the next
+unit's top plate, which gave B's bottom plate two such faces against one for A. The fix
+puts vss shields between the bottom- and top-plate tracks and turns the strips so that
+A's two strips face the B units and B's two strips are joined between them. Half B's
+switches were also put in reverse order, so that no column of one half's bottom plate
+runs beside the other half's top-plate switch.
 
 Loop bench servo left on a renamed net
 --------------------------------------

@@ -154,7 +154,9 @@ mos ro0_m2 pl 2 0.35 1 outn rstb outp vdd
 mos ro1_m1 nl 1 0.15 1 outp rst outn vss
 mos ro1_m2 pl 2 0.35 1 outn rstb outp vdd
 
-# row B, above the bus: p-side switches, ota1 nmos, n-side switches mirrored
+# row B, above the bus: p-side switches, ota1 nmos, n-side switches mirrored. Half B's
+# switches run in reverse order, so that the top-plate switches of the two halves meet and
+# no column of one half's bottom plate runs beside the other half's top plate
 set row B
 mos in_ap_m1 nl 1 0.15 1 inp s_in ba_p vss
 mos in_ap_m2 pl 2 0.35 1 ba_p s_inb inp vdd
@@ -164,14 +166,14 @@ mos sn_ap_m1 n 1 0.15 1 refn s_a0 ba_p vss
 mos dn_ap_m1 n 1 0.15 1 refn s_d0 ba_p vss
 mos tc_ap_m1 n 1 0.15 1 ta_p p1 vcmi vss
 mos ts_ap_m1 n 1 0.15 1 ta_p p2 vgp vss
-mos in_bp_m1 nl 1 0.15 1 inp s_in bb_p vss
-mos in_bp_m2 pl 2 0.35 1 bb_p s_inb inp vdd
-mos sp_bp_m1 p 2 0.15 1 bb_p s_b1b refp vdd
-mos dp_bp_m1 p 2 0.15 1 bb_p s_d1b refp vdd
-mos sn_bp_m1 n 1 0.15 1 refn s_b0 bb_p vss
-mos dn_bp_m1 n 1 0.15 1 refn s_d0 bb_p vss
-mos tc_bp_m1 n 1 0.15 1 tb_p p1 vcmi vss
 mos ts_bp_m1 n 1 0.15 1 tb_p p2 vgp vss
+mos tc_bp_m1 n 1 0.15 1 tb_p p1 vcmi vss
+mos dn_bp_m1 n 1 0.15 1 refn s_d0 bb_p vss
+mos sn_bp_m1 n 1 0.15 1 refn s_b0 bb_p vss
+mos dp_bp_m1 p 2 0.15 1 bb_p s_d1b refp vdd
+mos sp_bp_m1 p 2 0.15 1 bb_p s_b1b refp vdd
+mos in_bp_m2 pl 2 0.35 1 bb_p s_inb inp vdd
+mos in_bp_m1 nl 1 0.15 1 inp s_in bb_p vss
 mos rs_p_m1 n 1 0.15 1 vgp rst vcmi vss
 dummy ota_dn0 n 7.5 1 vss
 mos ota_m8a n 7.5 1 2 outp ota_vcn ota_foldp vss
@@ -201,14 +203,14 @@ mos ota_m37 n 0.42 0.5 1 cmfb_ota ota_enb vgp vss
 mos ota_m38 n 0.42 0.5 1 outp ota_enb vss vss
 mos ota_m39 n 0.42 0.5 1 outn ota_enb vss vss
 mos rs_n_m1 n 1 0.15 1 vgn rst vcmi vss
-mos ts_bn_m1 n 1 0.15 1 tb_n p2 vgn vss
-mos tc_bn_m1 n 1 0.15 1 tb_n p1 vcmi vss
-mos dn_bn_m1 n 1 0.15 1 refn s_d1 bb_n vss
-mos sn_bn_m1 n 1 0.15 1 refn s_b1 bb_n vss
-mos dp_bn_m1 p 2 0.15 1 bb_n s_d0b refp vdd
-mos sp_bn_m1 p 2 0.15 1 bb_n s_b0b refp vdd
-mos in_bn_m2 pl 2 0.35 1 bb_n s_inb inn vdd
 mos in_bn_m1 nl 1 0.15 1 inn s_in bb_n vss
+mos in_bn_m2 pl 2 0.35 1 bb_n s_inb inn vdd
+mos sp_bn_m1 p 2 0.15 1 bb_n s_b0b refp vdd
+mos dp_bn_m1 p 2 0.15 1 bb_n s_d0b refp vdd
+mos sn_bn_m1 n 1 0.15 1 refn s_b1 bb_n vss
+mos dn_bn_m1 n 1 0.15 1 refn s_d1 bb_n vss
+mos tc_bn_m1 n 1 0.15 1 tb_n p1 vcmi vss
+mos ts_bn_m1 n 1 0.15 1 tb_n p2 vgn vss
 mos ts_an_m1 n 1 0.15 1 ta_n p2 vgn vss
 mos tc_an_m1 n 1 0.15 1 ta_n p1 vcmi vss
 mos dn_an_m1 n 1 0.15 1 refn s_d1 ba_n vss
@@ -220,24 +222,26 @@ mos in_an_m1 nl 1 0.15 1 inn s_in ba_n vss
 
 # sub-DCCs over row B between Ci1 units, p side on the left and n side its mirror image.
 # each 0.5 pF sub-DCC is two 11.12 um units, which together have the area plus perimeter
-# of one 15.8 um unit
+# of one 15.8 um unit. A unit's bottom-plate strip faces the next unit's top plate, so
+# the strips turn to put each half's strips before two top plates: A's before both B
+# units, B's joined between the B units
 set caprow top
 foreach i {8 9} { cap ci_p$i 15.8 vgp fbp 0 }
 cap dum_p0 11.12 - - 0
 cap cap_ap0 11.12 ta_p ba_p 0
 cap cap_bp0 11.12 tb_p bb_p 0
-cap cap_bp1 11.12 tb_p bb_p 0
-cap cap_ap1 11.12 ta_p ba_p 0
-cap dum_p1 11.12 - - 0
+cap cap_bp1 11.12 tb_p bb_p 1
+cap cap_ap1 11.12 ta_p ba_p 1
+cap dum_p1 11.12 - - 1
 cap cmfb_c3 8.5 cmfb_ctl cmfb_rpp 0
 cap cmfb_c4 8.5 cmfb_ctl cmfb_rpn 0
 cap cmfb_c1 7 cmfb_sc outp 0
 cap cmfb_c2 7 cmfb_sc outn 1
 cap cmfb_c6 8.5 cmfb_ctl cmfb_rnn 1
 cap cmfb_c5 8.5 cmfb_ctl cmfb_rnp 1
-cap dum_n1 11.12 - - 1
-cap cap_an1 11.12 ta_n ba_n 1
-cap cap_bn1 11.12 tb_n bb_n 1
+cap dum_n1 11.12 - - 0
+cap cap_an1 11.12 ta_n ba_n 0
+cap cap_bn1 11.12 tb_n bb_n 0
 cap cap_bn0 11.12 tb_n bb_n 1
 cap cap_an0 11.12 ta_n ba_n 1
 cap dum_n0 11.12 - - 1
@@ -297,11 +301,23 @@ foreach key [array names span A,*] {
 # capacitor nets, whose metal4 drops cross the rest of the bus and land where few
 # columns pass. The summing nodes get tracks of their own with an empty track on each
 # side, because a few femtofarads from vgp or vgn to an output or a switched plate
-# already show in the loop gain and the first step.
+# already show in the loop gain and the first step. A band of slots gives nets fixed
+# tracks, with an empty list for a spare track.
 proc pack {bus bands} {
-    global span track
+    global span track shields
     set ends {}
     foreach nets $bands {
+        if {[lindex $nets 0] eq "slots"} {
+            foreach slot [lrange $nets 1 end] {
+                if {$slot eq "shield"} {
+                    lappend shields($bus) [llength $ends]
+                } else {
+                    foreach net $slot { set track($bus,$net) [llength $ends] }
+                }
+                lappend ends 1e9
+            }
+            continue
+        }
         set first [llength $ends]
         foreach net [lsort -command {apply {{m n} {
                 upvar bus bus
@@ -344,7 +360,18 @@ foreach key [array names span] {
     if {[lsearch $linked $net] >= 0} { lappend links($bus) $net } else { lappend others($bus) $net }
 }
 set tracks(A) [pack A [list $others(A) $capnets(A) $links(A)]]
-set tracks(B) [pack B [list $links(B) $capnets(B) $others(B)]]
+
+# the sub-DCC plates of both sides share tracks, so that each plate sees the same
+# neighbours as its mirror image. A top plate floats while s_in falls and keeps any
+# charge coupled from a nearby track as an input offset. The two top plates of a side act
+# as one node, so a bottom plate's coupling to either adds to its half's capacitor, and
+# the nearer bottom plate would shield the farther one. The top plates therefore sit
+# between two vss shield tracks, away from the bottom plates and every other net.
+set plates {ta_p tb_p ba_p bb_p ta_n tb_n ba_n bb_n}
+set shields(B) {}
+set plate_slots [list slots {} {ba_p ba_n} {bb_p bb_n} {} shield {} {ta_p ta_n} {} {tb_p tb_n} {} shield {}]
+set capnets(B) [lmap net $capnets(B) { expr {$net in $plates ? [continue] : $net} }]
+set tracks(B) [pack B [list $links(B) $plate_slots $capnets(B) $others(B)]]
 
 # heights: row A centred on y = 0, then the two buses, row B and the capacitor rows
 set top_a 0.0
@@ -492,6 +519,7 @@ proc drop {bus net x y1 ty} {
 }
 
 # capacitor drops over the devices, clear of the vss rail at the left end
+set strips {}
 set rails {}
 lappend columns [list m4 $rail_x -1000.0 1000.0 0.4]
 foreach c $caps {
@@ -532,6 +560,14 @@ foreach c $caps {
         set xb [find $strip [expr {$xt + 1.0}] [expr {$x + 2 * $hw + 8.0}] $jog $ty]
     }
     rect m4 [expr {$strip - 0.24}] $strip_end [expr {$strip + 0.24}] [expr {$jog + $side * 0.25}]
+    foreach other $strips {
+        lassign $other net xo
+        if {$net eq $b && abs($xo - $strip) < 1.5} {
+            rect m4 [expr {min($xo, $strip) - 0.24}] $strip_end [expr {max($xo, $strip) + 0.24}] \
+                [expr {$jog + $side * 0.25}]
+        }
+    }
+    lappend strips [list $b $strip]
     lappend columns [list m4 $strip [expr {min($strip_end, $jog)}] [expr {max($strip_end, $jog)}] 0.24]
     rect m4 [expr {min($strip - 0.24, $xb - 0.25)}] [expr {$jog - 0.25}] \
         [expr {max($strip + 0.24, $xb + 0.25)}] [expr {$jog + 0.25}]
@@ -574,6 +610,25 @@ foreach net $linked {
     lappend columns [list m3 $x [expr {$ya - 0.17}] [expr {$yb + 0.17}] 0.17]
     lappend pins [list $net $x $ya A]
     lappend pins [list $net $x $yb B]
+}
+
+# shield tracks over the width of the plate tracks, each tied down to the vss track
+set shield_a 1e9
+set shield_b -1e9
+foreach net $plates {
+    lassign $span(B,$net) a b
+    set shield_a [expr {min($shield_a, $a)}]
+    set shield_b [expr {max($shield_b, $b)}]
+}
+foreach index $shields(B) {
+    set ys [q [expr {$bus_y(B) + 0.5 + $index * $pitch}]]
+    set yv [track_y B vss]
+    rect m2 [expr {$shield_a - 0.3}] [expr {$ys - 0.185}] [expr {$shield_b + 0.3}] [expr {$ys + 0.185}]
+    set x [find $shield_a $shield_a $shield_b $yv $yv m3 $ys]
+    rect m3 [expr {$x - 0.17}] $yv [expr {$x + 0.17}] $ys
+    via2 $x $yv
+    via2 $x $ys
+    lappend columns [list m3 $x [expr {$yv - 0.17}] [expr {$ys + 0.17}] 0.17]
 }
 
 # tracks from the first to the last pin on each
