@@ -30,7 +30,7 @@ xint1 inp inn refp refn refn y1p y1n y1p y1n vg1p vg1n cmfb1 cmfb1 p1 p1b p2 p2b
 + s_d1 s_d1b s_d0 s_d0b rst rstb ib1 en vdd 0 integrator1
 xint2 y1p y1n refp refn refn y2p y2n y2p y2n vg2p vg2n
 + p1 p1b p1d p1db p2 p2b p2d p2db s_d1 s_d1b s_d0 s_d0b rst rstb ib2 en vdd 0 integrator2
-xcmp y2p y2n p1 vq vqb vdd 0 comparator
+xcmp y2p y2n p1 en vq vqb vdd 0 comparator
 
 * wire loads as in the modulator, outside integrator1
 cw_y1p y1p 0 40f

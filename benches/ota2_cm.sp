@@ -32,7 +32,7 @@ it 0 cmfb_ota dc 0 ac {iinj}
 xbias en ib1 ib2 vdd 0 bias
 xota vg2n vg2p y2p y2n cmfb_ota cmref ib2 en vdd 0 ota2
 xcmfb y2p y2n cmfb_sc cmref refp refn p1 p1b p2 p2b vdd 0 cmfb2
-xcmp y2p y2n p1 vq vqb vdd 0 comparator
+xcmp y2p y2n p1 en vq vqb vdd 0 comparator
 
 * ib1 load, standing for the ota1 bias diode
 xib1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1

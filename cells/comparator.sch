@@ -7,6 +7,7 @@ E {}
 C {devices/ipin.sym} -400 -360 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -400 -320 0 0 {name=p2 lab=inn}
 C {devices/ipin.sym} -400 -280 0 0 {name=p3 lab=clk}
+C {devices/ipin.sym} -400 -80 0 0 {name=p8 lab=en}
 C {devices/opin.sym} -400 -240 0 0 {name=p4 lab=v}
 C {devices/opin.sym} -400 -200 0 0 {name=p5 lab=vb}
 C {devices/iopin.sym} -400 -160 0 0 {name=p6 lab=vdd}
@@ -110,7 +111,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=M16 L=0.15 W=1 nf=1 mult=1 ad="'
 T {series pull-up, 1 um each} 1840 -10 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l61 lab=vpull}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l62 lab=reset}
-C {devices/lab_pin.sym} 1820 -30 0 0 {name=l63 lab=vdd}
+C {devices/lab_pin.sym} 1820 -30 0 0 {name=l63 lab=enpull}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l64 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 200 0 0 {name=M17 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {as M16} 1840 190 0 0 0.2 0.2 {}
@@ -154,3 +155,27 @@ C {devices/lab_pin.sym} 2420 570 0 0 {name=l89 lab=vb}
 C {devices/lab_pin.sym} 2380 600 0 0 {name=l90 lab=v}
 C {devices/lab_pin.sym} 2420 630 0 0 {name=l91 lab=vss}
 C {devices/lab_pin.sym} 2420 600 0 0 {name=l92 lab=vss}
+T {power-down state} 2760 780 0 0 0.3 0.3 {}
+T {the latch holds no defined state with both inputs low, so en low forces v low} 2760 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 900 0 0 {name=M24 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {in series with M16 and M17} 2840 890 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2820 870 0 0 {name=le1 lab=vdd}
+C {devices/lab_pin.sym} 2780 900 0 0 {name=le2 lab=enb}
+C {devices/lab_pin.sym} 2820 930 0 0 {name=le3 lab=enpull}
+C {devices/lab_pin.sym} 2820 900 0 0 {name=le4 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 1100 0 0 {name=M25 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {as M18} 2840 1090 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2820 1070 0 0 {name=le5 lab=v}
+C {devices/lab_pin.sym} 2780 1100 0 0 {name=le6 lab=enb}
+C {devices/lab_pin.sym} 2820 1130 0 0 {name=le7 lab=vss}
+C {devices/lab_pin.sym} 2820 1100 0 0 {name=le8 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 1300 0 0 {name=M26 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 1270 0 0 {name=le9 lab=vdd}
+C {devices/lab_pin.sym} 2780 1300 0 0 {name=le10 lab=en}
+C {devices/lab_pin.sym} 2820 1330 0 0 {name=le11 lab=enb}
+C {devices/lab_pin.sym} 2820 1300 0 0 {name=le12 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 1500 0 0 {name=M27 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 1470 0 0 {name=le13 lab=enb}
+C {devices/lab_pin.sym} 2780 1500 0 0 {name=le14 lab=en}
+C {devices/lab_pin.sym} 2820 1530 0 0 {name=le15 lab=vss}
+C {devices/lab_pin.sym} 2820 1500 0 0 {name=le16 lab=vss}

@@ -107,6 +107,20 @@ uses 5e-15. The benches that give sign-off figures from a whole-circuit run (mod
 supply, int1_settle, vg2_hold) print no figure when rst does not fall after exactly
 three phase-2 cycles.
 
+Comparator output latch undefined in power-down
+-----------------------------------------------
+
+The first whole CI run with chgtol = 5e-15 (commit 89a4898) read 84.5 uA of power-down
+current at ff_hot. With en low the StrongARM stays in reset and both inputs of its NOR
+output latch are low, so the latch holds whatever the operating point left in it. The
+operating point had put v and vb both at 0.895 V, and the switch drivers behind them
+drew the current. At 1e-15 the transient had tipped the latch one way (0.95 uA). The
+same run read 2.93% FS of DC error in mismatch sample 3, whose ota1 offset of -0.38 mV
+accounts for 0.05%. Its bitstream held one 1111 run in the middle of the averaged
+cycles, where the triangular weights are largest. The comparator now has an en input,
+and en low pulls v low through a third input of the NOR latch, so dout is low in
+power-down. Sample 3 then reads 0.096% FS at 5e-15 and 0.048% at 3e-15.
+
 Phase drivers sized for ten times their load
 --------------------------------------------
 

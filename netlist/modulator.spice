@@ -17,7 +17,7 @@ xint1 inp inn refp refn refn y1p y1n y1p y1n vg1p vg1n cmfb1 cmfb1 p1 p1b p2 p2b
 + s_d1 s_d1b s_d0 s_d0b rst rstb ib1 en vdd vss integrator1
 xint2 y1p y1n refp refn refn y2p y2n y2p y2n vg2p vg2n
 + p1 p1b p1d p1db p2 p2b p2d p2db s_d1 s_d1b s_d0 s_d0b rst rstb ib2 en vdd vss integrator2
-xcmp y2p y2n p1 v vb vdd vss comparator
+xcmp y2p y2n p1 en v vb vdd vss comparator
 
 * estimated wire loads between the blocks and inside those not yet drawn
 * summing nodes 15 fF, integrator outputs 40 fF, phase and switch lines 60 fF

@@ -34,7 +34,7 @@ the loop sees the FIR-filtered stimulus (d[n] + d[n-k])/2 instead of raw shaped 
 | test, da, db | in | test mode and the two stimulus bits from the test logic, changed only on clk_dig and ignored while test_ok is low |
 | test_pwr | in | 1 powers the test logic's rail vdd_test, 0 switches it off |
 | rst_n | in | the chip's reset for the test logic, active low |
-| dout | out | bitstream, 1 for positive full scale, valid from 20 ns after phase 1 starts to the next phase 1 |
+| dout | out | bitstream, 1 for positive full scale, valid from 20 ns after phase 1 starts to the next phase 1, low while en is low |
 | clk_dig | out | logic clock, rising at the start of phase 2, the inverted clk while en is low, and low while test_ok is low |
 | vdd_test | out | switched supply of the test logic |
 | test_rst_n | out | rst_n gated with test_ok, the test logic's asynchronous reset |
