@@ -40,11 +40,11 @@ and the target then fails.
 Results
 -------
 
-The table is from ``make crossings`` on commit 89a4898, with no change to ``cells/``,
+The table is from ``make crossings`` on commit 73aada0, with no change to ``cells/``,
 ``netlist/``, ``layout/`` or ``benches/`` in the working tree. integrator1 is simulated
 from its extraction, every other block from its schematic. The small-signal benches
 solve their operating point with ``bypass=0`` (doc/failures.rst). The whole target took
-719 s of user CPU time and 18 s of system time (13 min 50 s of wall time) on the shared
+749 s of user CPU time and 17 s of system time (16 min 21 s of wall time) on the shared
 8-core machine, measured with ``/usr/bin/time``, while CI ran on the same machine.
 
 ================================== ========= ========== ========== ========== ==========
@@ -53,21 +53,21 @@ Row (unit)                         Limit     ss_cold    ff_hot_1v7 ss_lowrc   ff
 ota1_gain (dB)                     >= 60     65.7       65.6       67.7       65.7
 ota1_pm (deg)                      >= 55     92.4       84.3       89.6       83.3
 ota1_cm_pm (deg)                   >= 45     81.8       87.6       80.0       83.3
-ota2_pm (deg)                      >= 45     90.5       85.1       89.8       86.1
+ota2_pm (deg)                      >= 45     90.5       85.2       89.8       86.1
 ota2_cm_pm (deg)                   >= 45     69.9       76.6       69.9       73.0
-int1_settle (ns)                   <= 180    97.0       41.8       51.0       92.1
+int1_settle (ns)                   <= 180    96.9       41.9       51.3       92.1
 bias_startup, 1 us ramp (us)       <= 10     0.85       0.35       0.71       0.55
 bias_startup, 100 us ramp (us)     <= 10     0          0          0          0
 wake (us)                          <= 10     5.09       5.09       5.09       5.09
 reset_length (cycles)              3         3          3          3          3
-phase_gap (ns)                     >= 5      8.39       5.62       5.99       7.92
-phase_gap_max (ns)                 <= 10     8.58       5.71       6.04       8.00
-delayed_fall (ns)                  >= 3      4.55       3.09       3.14       4.41
-delayed_fall_max (ns)              <= 5      4.64       3.16       3.16       4.50
+phase_gap (ns)                     >= 5      8.41       5.59       5.99       7.91
+phase_gap_max (ns)                 <= 10     8.59       5.72       6.04       8.02
+delayed_fall (ns)                  >= 3      4.55       3.06       3.15       4.44
+delayed_fall_max (ns)              <= 5      4.66       3.16       3.16       4.50
 ================================== ========= ========== ========== ========== ==========
 
 Every figure is met. The bias current 40 us after the ramp was 3.23, 6.07, 4.00 and
-2.99 uA at the four crossings. The delayed fall at ff_hot_1v7 has 0.09 ns of margin
+2.99 uA at the four crossings. The delayed fall at ff_hot_1v7 has 0.06 ns of margin
 above its 3 ns limit, the least of any row here.
 
 A first run of the target on commit fb60098, with the sign-off's ``bypass=1`` in every

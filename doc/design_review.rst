@@ -219,9 +219,10 @@ cut's own runs are listed with them (F1 to F4).
        between clock edges, so rst fell after one cycle and every ff_hot figure of the
        first cut came from a run whose reset sequence was not the design's.
      - The counter is built from latch pairs on the non-overlapping phases, and every run
-       uses chgtol = 5e-15 C, which also keeps the kit synchroniser right
-       (doc/failures.rst). Benches that give sign-off figures from whole-circuit runs
-       print nothing when the reset count is not three.
+       uses chgtol = 5e-15 C (doc/failures.rst). The kit synchroniser still passes en
+       through in one edge in int1_settle at ff_hot (signoff/pending, row clkgen-sync).
+       Benches that give sign-off figures from whole-circuit runs print nothing when the
+       reset count is not three.
      - Row reset_length of the project at every corner, and the guards in model, supply,
        int1_settle, vg2_hold and d3t_dc.
    * - F4

@@ -103,7 +103,11 @@ at ff_hot the kit flip-flops of the enable synchroniser passed en through both s
 one edge, and phase 2 started half a cycle early. With chgtol = 5e-15 the wakeup bench
 reads three reset cycles and a first valid bit at 5.09 us at all four corners, and a
 20-cycle run at tt takes 33,376 Newton iterations instead of 47,895 at 1e-15. Every run
-uses 5e-15. The benches that give sign-off figures from a whole-circuit run (model,
+uses 5e-15. int1_settle at ff_hot, which builds the modulator from its blocks in the
+deck, still starts phase 2 half a cycle early at 5e-15, and also at 3e-15 and 2e-15,
+with three reset cycles. At 1e-15 with the kit counter it did not. The synchroniser
+is still two kit flip-flops, and a synchroniser built from latches on non-overlapping
+clocks is not built yet (signoff/pending, row clkgen-sync). The benches that give sign-off figures from a whole-circuit run (model,
 supply, int1_settle, vg2_hold) print no figure when rst does not fall after exactly
 three phase-2 cycles.
 
@@ -186,7 +190,8 @@ the fall of p1 to the rise of p2, and s_in falls in that interval, so about 7.5 
 stayed on one side each cycle, 7 mV at the input. The sub-DCC plates now have fixed
 tracks shared by both sides, the top plates between two vss shield tracks. The coupling
 from s_in is 0.18 to 0.20 fF on all four top plates, and the model bench, which now
-runs the extracted integrator1, reads at most 0.05% FS at tt.
+runs the extracted integrator1, reads at most 0.096% FS at every corner (run G in the
+README).
 
 Sub-DCC halves unequal in the drawn block
 -----------------------------------------
@@ -202,7 +207,9 @@ unit's top plate, which gave B's bottom plate two such faces against one for A. 
 puts vss shields between the bottom- and top-plate tracks and turns the strips so that
 A's two strips face the B units and B's two strips are joined between them. Half B's
 switches were also put in reverse order, so that no column of one half's bottom plate
-runs beside the other half's top-plate switch.
+runs beside the other half's top-plate switch. Without mismatch, subdcc_match at tt on
+the layout of commit 89a4898, which 73aada0 keeps, gives half A 0.12% more than half B
+on the p side and 0.02% on the n side.
 
 Loop bench servo left on a renamed net
 --------------------------------------

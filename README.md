@@ -70,58 +70,61 @@ raises test_en.
 
 ## Results
 
-Run C is `bash .ci/run` on a clean clone of commit 8160425 with an empty HOME, which ran
+Run G is `bash .ci/run` on a clean clone of commit 73aada0 with an empty HOME, which ran
 `signoff run` on signoff/integrator1.toml and signoff/modulator.toml whole. Its last
 lines are SIGNOFF PASS for integrator1 and SIGNOFF OPEN for the modulator, whose open
 items are all in `signoff/pending`. integrator1 is simulated from its extraction in
-every bench that instantiates it, except the model bench (rows dc_conversion and
-dc_conversion_mismatch), and every other block from its schematic (xschem leaf cells
-with the PDK's junction areas, SPICE levels above them, estimated wire loads between
-the blocks). Run F is `signoff sim signoff/modulator.toml BENCH --corner CORNER
---schematic` on the same commit, which puts integrator1's schematic back for the rows
-that it holds.
+every bench that instantiates it, and every other block from its schematic (xschem leaf
+cells with the PDK's junction areas, SPICE levels above them, estimated wire loads
+between the blocks). Run H is `signoff sim signoff/modulator.toml int1_settle ota1_loop
+ota1_cm --schematic --corner tt,ss_cold,ss_hot,ff_hot --samples 0` on the same commit,
+which puts integrator1's schematic back for the rows that it holds.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Run |
 |---|---|---|---|---|---|---|
-| dc_conversion, vin -0.5 / 0 / +0.5 (% FS) | ≤ 1 | 0.096 / 0.000 / 0.048 | 0.048 / 0.048 / 0.000 | 0.000 / 0.048 / 0.000 | 0.000 / 0.048 / 0.048 | C |
-| dc_conversion_mismatch, 6 samples at vin 0 (% FS) | ≤ 1 | 0.096 to 0.433 | | | | C |
-| d3t_conversion, step +0.5 to -0.5 FS, tap 15 (% FS) | ≤ 1 | 0.0962 | | | | C |
-| int1_settle, extracted (ns) | ≤ 180 | 58.0 | 112.3 | 76.1 | 38.4 | C |
-| int1_settle, schematic (ns) | ≤ 180 | 50.2 | 124.1 | 71.6 | 31.7 | F |
-| ota1_gain, lower of p1 and p2, extracted (dB) | ≥ 60 | 67.6 | 65.7 | 67.1 | 66.0 | C |
-| ota1_gain, schematic (dB) | ≥ 60 | 67.6 | 65.7 | 67.1 | 66.0 | F |
-| ota1_pm, lower of p1 and p2, extracted (deg) | ≥ 55 | 84.3 | 92.3 | 89.8 | 82.1 | C |
-| ota1_pm, schematic (deg) | ≥ 55 | 87.6 | 96.5 | 95.3 | 83.9 | F |
-| ota1_cm_pm, extracted (deg) | ≥ 45 | 86.2 | 82.0 | 84.3 | 88.7 | C |
-| ota1_cm_pm, schematic (deg) | ≥ 45 | 79.3 | 78.3 | 79.8 | 81.1 | F |
-| ota2_pm (deg) | ≥ 45 | 85.6 | 90.5 | 87.6 | 84.6 | C |
-| ota2_cm_pm (deg) | ≥ 45 | 75.1 | 69.9 | 73.2 | 77.5 | C |
-| wake, enable to valid bitstream (us) | ≤ 10 (stretch ≤ 4) | 5.09 | 5.09 | 5.09 | 5.09 | C |
-| bias_startup, 1 us / 100 us ramp (us) | ≤ 10 | 0.39 / 0.00 | 0.91 / 0.00 | 0.49 / 0.00 | 0.29 / 0.00 | C |
-| idd_active (uA) | ≤ 400 at tt | 231.7 | | | | C |
-| idd_pd, test_pwr low (uA) | ≤ 2 at ff_hot | | | | 0.93 | C |
-| vg2_hold, 1 fC a cycle for 60 cycles (mV, own) | ≤ 25 at tt | 13.1 | | | | C |
-| d3t_sequence (cycles, own) | 0 at tt | 0 | | | | C |
-| reset_length (cycles, own) | 3 | 3 | 3 | 3 | 3 | C |
-| phase_gap (ns, own) | ≥ 5 | 6.72 | 8.60 | 8.49 | 5.86 | C |
-| phase_gap_max (ns, own) | ≤ 10 | 6.75 | 8.66 | 8.53 | 5.87 | C |
-| delayed_fall (ns, own) | ≥ 3 | 3.69 | 4.64 | 4.66 | 3.25 | C |
-| delayed_fall_max (ns, own) | ≤ 5 | 3.73 | 4.68 | 4.70 | 3.26 | C |
-| test_rail_order (ns, own) | ≥ 0 | 5.2 | 6.6 | 7.6 | 4.3 | C |
-| test_isolation (mV, own) | ≤ 100 | 1.46 | 1.31 | 1.91 | 1.54 | C |
-| stimulus_isolation (mV, own) | ≤ 100 | 0.29 | 0.24 | 0.28 | 0.09 | C |
-| isolation_crossover (nA, own) | -100 to 100 | -43.9 | -29.7 | -25.9 | -57.5 | C |
-| subdcc_mismatch, 6 samples (%, own) | -0.9 to 0.9 | 0.035 to 0.071 | | | | C |
+| dc_conversion, vin -0.5 / 0 / +0.5 (% FS) | ≤ 1 | 0.048 / 0.096 / 0.048 | 0.096 / 0.048 / 0.000 | 0.048 / 0.048 / 0.048 | 0.000 / 0.048 / 0.000 | G |
+| dc_conversion_mismatch, 6 samples at vin 0 (% FS) | ≤ 1 | 0.096 to 0.673 | | | | G |
+| d3t_conversion, step +0.5 to -0.5 FS, tap 15 (% FS) | ≤ 1 | 0.0962 | | | | G |
+| int1_settle, extracted (ns) | ≤ 180 | 57.1 | 96.9 | 77.1 | 37.7 | G |
+| int1_settle, schematic (ns) | ≤ 180 | 51.0 | 122.9 | 68.4 | 32.4 | H |
+| ota1_gain, lower of p1 and p2, extracted (dB) | ≥ 60 | 67.6 | 65.7 | 67.1 | 66.0 | G |
+| ota1_gain, schematic (dB) | ≥ 60 | 67.6 | 65.7 | 67.1 | 66.0 | H |
+| ota1_pm, lower of p1 and p2, extracted (deg) | ≥ 55 | 84.3 | 92.4 | 89.9 | 82.1 | G |
+| ota1_pm, schematic (deg) | ≥ 55 | 87.6 | 96.5 | 95.3 | 83.9 | H |
+| ota1_cm_pm, extracted (deg) | ≥ 45 | 86.0 | 81.8 | 84.1 | 88.5 | G |
+| ota1_cm_pm, schematic (deg) | ≥ 45 | 79.3 | 78.3 | 79.8 | 81.1 | H |
+| ota2_pm (deg) | ≥ 45 | 85.6 | 90.5 | 87.6 | 84.6 | G |
+| ota2_cm_pm (deg) | ≥ 45 | 75.0 | 69.9 | 73.2 | 77.4 | G |
+| wake, enable to valid bitstream (us) | ≤ 10 (stretch ≤ 4) | 5.09 | 5.09 | 5.09 | 5.09 | G |
+| bias_startup, 1 us / 100 us ramp (us) | ≤ 10 | 0.43 / 0.00 | 0.85 / 0.00 | 0.49 / 0.00 | 0.27 / 0.00 | G |
+| idd_active (uA) | ≤ 400 at tt | 231.6 | | | | G |
+| idd_pd, test_pwr low (uA) | ≤ 2 at ff_hot | | | | 0.92 | G |
+| vg2_hold, 1 fC a cycle for 60 cycles (mV, own) | ≤ 25 at tt | 12.3 | | | | G |
+| d3t_sequence (cycles, own) | 0 at tt | 0 | | | | G |
+| reset_length (cycles, own) | 3 | 3 | 3 | 3 | 3 | G |
+| phase_gap (ns, own) | ≥ 5 | 6.57 | 8.41 | 8.35 | 5.75 | G |
+| phase_gap_max (ns, own) | ≤ 10 | 6.70 | 8.59 | 8.45 | 5.82 | G |
+| delayed_fall (ns, own) | ≥ 3 | 3.60 | 4.55 | 4.59 | 3.19 | G |
+| delayed_fall_max (ns, own) | ≤ 5 | 3.70 | 4.66 | 4.68 | 3.26 | G |
+| test_rail_order (ns, own) | ≥ 0 | 5.2 | 6.5 | 7.5 | 4.3 | G |
+| test_isolation (mV, own) | ≤ 100 | 1.45 | 1.32 | 1.91 | 1.54 | G |
+| stimulus_isolation (mV, own) | ≤ 100 | 0.29 | 0.24 | 0.28 | 0.08 | G |
+| isolation_crossover (nA, own) | -100 to 100 | -43.9 | -30.0 | -25.9 | -57.5 | G |
+| subdcc_mismatch, 6 samples (%, own) | -0.9 to 0.9 | 0.030 to 0.084 | | | | G |
 
-The drawn integrator1 covers 47,422 um² (the sign-off's figure) and has zero DRC errors
-in KLayout and Magic and an LVS match (run C). On its extraction the ota1 phase margin
-is 2 to 6 degrees lower than on the schematic, the common-mode loop crosses over at
-12.2 MHz instead of 21.9 MHz at tt with more phase margin, and the settling is 4 to 8 ns
-slower at tt, ss_hot and ff_hot and 12 ns faster at ss_cold. The DC conversion on the
-extraction is 0.9% FS off (signoff/pending, row model-extracted), so the model bench
-still runs the schematic.
+The drawn integrator1 covers 49,621 um² (the sign-off's figure) and has zero DRC errors
+in KLayout and Magic and an LVS match (run G). On its extraction the ota1 phase margin
+is 2 to 5 degrees lower than on the schematic, the common-mode loop crosses over at
+12.2 MHz instead of 21.9 MHz at tt with more phase margin, and the settling is 5 to 9 ns
+slower at tt, ss_hot and ff_hot and 26 ns faster at ss_cold. The sub-DCC plates run on
+tracks shared by both sides, with the top plates between vss shields, so the input
+switch lines couple 0.18 to 0.20 fF into each top plate. At zero input the mismatch
+samples read 0.096 to 0.673% FS, and each is within 0.1% FS of ota1's own offset
+(-1.9 to 5.6 mV at the summing nodes) taken over the 0.8 V full scale. In the ff_hot
+int1_settle runs the synchroniser passes the enable through in one edge (signoff/pending,
+row clkgen-sync), so rst falls one cycle earlier there than in the other benches.
 
-Every row that run C simulates is met at every corner. The stretch row
+Every row that run G simulates is met at every corner. The stretch row
 for wake-up (4 us) is missed, as the section on wake-up explains. The rows of the model,
 the sine fit, the logic bench and the flow are not built yet and stand in
 signoff/pending with the other open items.
@@ -149,7 +152,7 @@ The ff_hot droop meets its limit with 0.5% of VDDA to spare. The routed register
 rail and decoupling cells, which would add to the 26 pF of testpwr, are not counted.
 
 testpwr_up raises test_pwr with rst_n high and the phases of a running conversion. At
-every corner test_ok rises 4 to 8 ns after vdd_test reaches 90% of VDDA (run C), the isolated
+every corner test_ok rises 4 to 8 ns after vdd_test reaches 90% of VDDA (run G), the isolated
 test control and the stimulus switch gates stay within 2 mV of ground until then, and
 swdrv's supply current moves by less than 60 nA while the rail charges (the rising
 inputs couple charge back, so the change is negative). The header and bleeder draw
@@ -159,22 +162,21 @@ inputs couple charge back, so the change is negative). The header and bleeder dr
 
 The 4 us stretch row for wake-up is missed at every corner, and the reset sequence keeps
 its three cycles. The two-flop synchroniser and three reset cycles put the first valid
-bit at 5.09 us. The wakeup records of run C, read once a cycle as the wakeup bench reads
+bit at 5.09 us. The wakeup records of run G, read once a cycle as the wakeup bench reads
 them, show why fewer reset cycles would not do:
 
 | Read after the enable (us) | 1.18 | 2.16 | 3.14 | 4.11 |
 |---|---|---|---|---|
 | rst | high | high | high | high |
-| largest common-mode error, tt (mV) | 456 | 560 | 147 | 33 |
-| largest common-mode error, ss_cold (mV) | 456 | 42 | 9 | 3 |
-| largest common-mode error, ss_hot (mV) | 505 | 249 | 64 | 16 |
-| largest common-mode error, ff_hot (mV) | 403 | 218 | 56 | 13 |
+| largest common-mode error, tt (mV) | 454 | 112 | 28 | 7 |
+| largest common-mode error, ss_cold (mV) | 455 | 47 | 10 | 3 |
+| largest common-mode error, ss_hot (mV) | 504 | 520 | 138 | 36 |
+| largest common-mode error, ff_hot (mV) | 398 | 624 | 167 | 48 |
 
 The error is taken against the last read of the record, over both integrators' outputs
 and summing nodes, and the bitstream counts as valid once every one stays within 50 mV.
-After two reset cycles (the read at 3.14 us) tt still holds 0.15 V and ss_hot and
-ff_hot about 60 mV, so the third cycle is needed, and the earliest read after it is
-5.09 us.
+After two reset cycles (the read at 3.14 us) ss_hot and ff_hot still hold 0.14 and
+0.17 V, so the third cycle is needed, and the earliest read after it is 5.09 us.
 
 ## CPU time
 
@@ -182,38 +184,42 @@ A 20-cycle run of the whole modulator at tt (benches/timed_run.sp) is measured w
 `scripts/cpu_cycle.sh ROOT N`, which runs N copies at once and reads the time points,
 rejected points and Newton iterations from ngspice's `rusage all`. ngspice 45 on this
 machine reports wall time in rusage, so the CPU time is user plus system time of each
-`signoff sim` from time(1). Before is commit 2a6cbf7 (kit inv_16 phase drivers, default
-tolerances, with its deck's `rusage totaltime` changed to `rusage all`, every block from
-its schematic), after is commit 8160425 (integrator1 extracted, the rest from the
-schematic).
+`signoff sim` from time(1). Before is commit 2a6cbf7 (kit inv_16 phase drivers and kit
+counter flip-flops, default tolerances, with its deck's `rusage totaltime` changed to
+`rusage all`, every block from its schematic), after is commit 73aada0 (integrator1
+extracted, the counter as latch pairs, chgtol 5e-15, the rest from the schematic). Both
+were measured between 22:20 and 22:24 on the same day, after run G, with one other
+simulation running on the machine.
 
 | Circuit | Transistors | Time points | Rejected | Newton iterations |
 |---|---|---|---|---|
 | before | clkgen 682, swdrv 150 | 7914 | 2486 | 36955 |
-| after | clkgen 292, swdrv 106, testpwr 45 | 12375 | 3664 | 50941 |
+| after | clkgen 230, swdrv 106, testpwr 45 | 7150 | 1918 | 32993 |
 
-| Run (clock time) | Before, CPU s a cycle | After, CPU s a cycle |
+| Run | Before, CPU s a cycle | After, CPU s a cycle |
 |---|---|---|
-| alone, 13:39 and 14:30 | 3.92 | 3.64 (commit 15d5b3e) |
-| one of eight, 13:40 and 13:44 | 5.07 (4.97 to 5.21) | 3.89 (3.86 to 3.93, commit 15d5b3e) |
-| alone, 17:08 | | 7.45 |
-| one of eight, 17:10 | | 7.51 (6.77 to 8.59) |
-| alone, 17:13 and 17:16 | 7.01 | |
-| alone, 17:18 and 17:19 | 6.89 | 4.37 |
+| alone | 4.42 | 2.29 |
+| one of eight | 4.43 (4.12 to 4.64) | 2.53 (2.46 to 2.63) |
 
-The same run on the same circuit took 3.64 and 7.45 s a cycle three hours apart on an
-idle machine, so the speed of this machine moves by a factor of two, and single timings
-do not separate the circuits. The deterministic counts do: the charge tolerance that
-keeps clkgen's reset count right (chgtol 1e-15 C) takes 56% more time points and 38%
-more Newton iterations, and bypass=1 with the lighter phase drivers pays for them, but
-the cost a cycle has not fallen to the third that was aimed at.
+Earlier the same machine ran one circuit at 3.64 and at 7.45 s a cycle three hours
+apart, so only measurements taken together compare. The counter's kit flip-flops needed
+chgtol = 1e-15 C to count right, which cost 56% more time points (doc/failures.rst).
+With the counter built from latch pairs on the phases, chgtol = 5e-15 keeps the reset
+count right at every corner.
 
-`.ci/run` on a clean clone of commit 8160425 with an empty HOME (run C) took 242
-CPU-minutes (14,454 s user and 64 s system) and 55 min 24 s of wall time on this 8-core
-machine, measured with `/usr/bin/time`. That misses the budget of 200 CPU-minutes. The
-same command on commit eec5f59, an hour earlier, took 218 CPU-minutes and 46 min. The
-transistor DC conversions of the model bench (18 runs of 151 to 157 cycles) take three
-quarters of it. The attempts to cut it are recorded in signoff/pending (row ci-cpu).
+The tolerance was compared with a run at reltol = 1e-5 and chgtol = 1e-15 of the model
+bench at tt and +0.5 FS on commit 73aada0 (`signoff sim` with those options). Its sinc²
+mean is 0.50096, against 0.49952 in run G, so both are within 0.1% FS of the input and
+within 0.15% FS of each other. The bitstreams differ in 35 of the 150 bits, from the
+first cycles after the enable on, because the loop follows another path after the first
+decision that differs. The reference run took 2,151 CPU-seconds and 1,518,022 Newton
+iterations, against 251,490 for the same run in run G.
+
+`.ci/run` on a clean clone of commit 73aada0 with an empty HOME (run G) took 154
+CPU-minutes (9,202 s user and 46 s system) and 32 min 25 s of wall time on this 8-core
+machine, measured with `/usr/bin/time`, within the budget of 200 CPU-minutes. `make
+crossings` and two single benches ran on the machine at the same time. The 18
+transistor DC runs of the model bench take most of it.
 
 ## Tools
 
