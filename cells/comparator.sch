@@ -179,3 +179,4 @@ C {devices/lab_pin.sym} 2820 1470 0 0 {name=le13 lab=enb}
 C {devices/lab_pin.sym} 2780 1500 0 0 {name=le14 lab=en}
 C {devices/lab_pin.sym} 2820 1530 0 0 {name=le15 lab=vss}
 C {devices/lab_pin.sym} 2820 1500 0 0 {name=le16 lab=vss}
+T {minimum, en is static} 2840 1290 0 0 0.2 0.2 {}

@@ -302,7 +302,7 @@ foreach key [array names span A,*] {
 # columns pass. The summing nodes get tracks of their own with an empty track on each
 # side, because a few femtofarads from vgp or vgn to an output or a switched plate
 # already show in the loop gain and the first step. A band of slots gives nets fixed
-# tracks, with an empty list for a spare track.
+# tracks, with an empty list for a spare track and the word shield for a vss track.
 proc pack {bus bands} {
     global span track shields
     set ends {}
