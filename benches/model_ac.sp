@@ -79,11 +79,19 @@ cw_y1n y1n 0 40f
 cw_y2p y2p 0 40f
 cw_y2n y2n 0 40f
 
-* bench-only dc paths as in ota1_loop, open above 100 Hz
-ldc1p vg1p refn 10meg
-ldc1n vg1n refn 10meg
-ldc2p vg2p refn 10meg
-ldc2n vg2n refn 10meg
+* bench-only dc paths and differential servos as in ota1_loop, open above 100 Hz
+gsv1 0 sv1 cur='1e-5*v(y1p,y1n) - 1e-7*v(sv1)'
+csv1 sv1 0 1
+gdc1p 0 dc1p cur='5e-8*(v(refn) + max(-0.05, min(0.05, v(sv1)/2)) - v(dc1p))'
+gdc1n 0 dc1n cur='5e-8*(v(refn) - max(-0.05, min(0.05, v(sv1)/2)) - v(dc1n))'
+ldc1p vg1p dc1p 10meg
+ldc1n vg1n dc1n 10meg
+gsv2 0 sv2 cur='1e-5*v(y2p,y2n) - 1e-7*v(sv2)'
+csv2 sv2 0 1
+gdc2p 0 dc2p cur='5e-8*(v(refn) + max(-0.05, min(0.05, v(sv2)/2)) - v(dc2p))'
+gdc2n 0 dc2n cur='5e-8*(v(refn) - max(-0.05, min(0.05, v(sv2)/2)) - v(dc2n))'
+ldc2p vg2p dc2p 10meg
+ldc2n vg2n dc2n 10meg
 ecm1 cm1 0 vol='v(xint1.cmref) + (v(y1p) + v(y1n) - v(refp) - v(refn))/2'
 rcm1 cm1 cmfb1 1g
 ecm2 cm2 0 vol='v(xint2.cmref) + (v(y2p) + v(y2n) - v(refp) - v(refn))/2'
@@ -95,8 +103,16 @@ set num_threads=1
 op
 let cm_y1 = (v(y1p) + v(y1n))/2
 let cm_y2 = (v(y2p) + v(y2n))/2
+let diff1_mv = (v(y1p) - v(y1n))*1e3
+let diff2_mv = (v(y2p) - v(y2n))*1e3
+let servo1_mv = (v(vg1p) - v(vg1n))*1e3
+let servo2_mv = (v(vg2p) - v(vg2n))*1e3
 echo "cm_y1_v = $&cm_y1"
 echo "cm_y2_v = $&cm_y2"
+echo "ota1_vout_diff_mv = $&diff1_mv"
+echo "ota2_vout_diff_mv = $&diff2_mv"
+echo "ota1_servo_mv = $&servo1_mv"
+echo "ota2_servo_mv = $&servo2_mv"
 
 * loop gain, amplifier gain and feedback factor of each stage
 ac dec 20 100 1g

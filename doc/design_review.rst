@@ -273,3 +273,30 @@ cut's own runs are listed with them (F1 to F4).
      - The top plates have shielded tracks of their own, and the model bench runs the
        extracted integrator1.
      - Rows dc_conversion and dc_conversion_mismatch on the extraction.
+
+Review of the transistor sine and the long mismatch draws
+---------------------------------------------------------
+
+A transistor run of a sine at -4 dBFS over 4096 cycles and two mismatch draws of six
+samples at tt, both outside CI and on other seeds than the sign-off's, were read against
+the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 34 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - E14
+     - high
+     - model_ac, ota1_loop and ota2_loop biased the amplifiers open-loop at DC, so an
+       offset times the gain railed the outputs (y1p 1.485 V and y1n 0.339 V in one
+       sample), and the characterised gain1 read 34 to 2397 over eleven samples.
+     - Each deck closes both stages' DC loop with a bench-only differential servo,
+       prints the output difference at the operating point and gives no figure where it
+       is more than 5 mV from zero (doc/failures.rst).
+     - Rows ota1_gain, ota1_pm and ota2_pm, and the model's characterisation in every
+       model run, the mismatch run of ``make mismatch`` included.

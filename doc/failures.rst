@@ -303,3 +303,20 @@ Model bench run by hand reads other parameters
 the .spiceinit that signoff writes into its spice folder, whose ``ngbehavior=hsa`` the
 kit's model cards need. With HOME set to that folder the four corners printed the same
 lines as the signoff run. The README gives the command with HOME set.
+
+Characterisation railed by an input offset
+------------------------------------------
+
+model_ac.sp, ota1_loop.sp and ota2_loop.sp held the summing nodes at vcmi through
+inductors and left each amplifier's loop open at DC, so an input offset of a few
+millivolts times the DC gain railed the outputs. Over six mismatch samples of a draw
+that is not the sign-off's (seed 11, tt) the stage-1 outputs sat 1.03 to 1.21 V apart,
+the gain read 32 to 47 dB for ota1 and 20 to 34 dB for ota2 against 67.6 and 66 dB, and
+the model's characterisation gave gain1 from 42 to 212 (2402 without mismatch). The
+model then ran with those gains. Each deck now closes the DC loop of both stages with a
+bench-only differential servo, a noiseless integrator of the output difference that
+moves the far ends of the summing-node inductors apart by up to 100 mV and has no
+effect above a few hertz. Each deck prints the output difference at the operating point
+and gives no gain or margin where it is more than 5 mV from zero. On the same six
+samples ota1 then reads 67.5 to 67.7 dB and ota2 66.9 to 67.4 dB, and gain1 2368 to 2417.
+The nominal figures at tt moved by less than 0.01 dB and 0.01 degree.

@@ -64,7 +64,8 @@ def test_capacitor_without_size_fails(tmp_path):
 
 def loop_text(**changes):
     values = {"gain1": 2400.0, "loop1": 720.0, "loop1_1mhz": 36.0, "gain2": 2800.0,
-              "loop2": 1960.0, "loop2_1mhz": 25.0, "cm_y1_v": 0.9, "cm_y2_v": 0.9}
+              "loop2": 1960.0, "loop2_1mhz": 25.0, "cm_y1_v": 0.9, "cm_y2_v": 0.9,
+              "ota1_vout_diff_mv": 0.02, "ota2_vout_diff_mv": -0.1}
     values.update(changes)
     return "\n".join(f"{name} = {value}" for name, value in values.items()) + "\n"
 
@@ -101,6 +102,29 @@ def test_loop_off_its_common_mode_fails(tmp_path):
     write_noise(tmp_path / "noise.txt")
     with pytest.raises(BenchError, match="common mode"):
         characterise.loops(loop_text(cm_y2_v=0.3), tmp_path / "noise.txt", {"a1": A1})
+
+
+@pytest.mark.parametrize("stage, difference", [(1, 5.2), (2, -5.2), (1, 1100.0), (2, float("nan"))])
+def test_railed_stage_fails(tmp_path, stage, difference):
+    write_noise(tmp_path / "noise.txt")
+    text = loop_text(**{f"ota{stage}_vout_diff_mv": difference})
+    with pytest.raises(BenchError, match=f"stage {stage} output difference"):
+        characterise.loops(text, tmp_path / "noise.txt", {"a1": A1})
+
+
+def test_output_difference_within_the_limit_passes(tmp_path):
+    write_noise(tmp_path / "noise.txt")
+    text = loop_text(ota1_vout_diff_mv=-4.9, ota2_vout_diff_mv=4.9)
+    values = characterise.loops(text, tmp_path / "noise.txt", {"a1": A1})
+    assert values["gain1"] == pytest.approx(2400.0)
+    assert values["gain2"] == pytest.approx(2800.0)
+
+
+def test_missing_output_difference_fails(tmp_path):
+    write_noise(tmp_path / "noise.txt")
+    text = loop_text().replace("ota2_vout_diff_mv = -0.1\n", "")
+    with pytest.raises(BenchError, match="ota2_vout_diff_mv"):
+        characterise.loops(text, tmp_path / "noise.txt", {"a1": A1})
 
 
 def test_missing_loop_figure_fails(tmp_path):

@@ -24,6 +24,7 @@ PERIOD_S = 976.5625e-9
 MIM_F_PER_UM2 = 2e-15
 OSR = 128
 BAND_HZ = 4e3
+OUTPUT_DIFFERENCE_MV = 5.0
 
 
 # capacitor ratios
@@ -119,14 +120,22 @@ def output_noise(record):
 
 def loops(text, noise_record, ratios):
     values = {name: printed(text, name) for name in
-              ("gain1", "loop1", "loop1_1mhz", "gain2", "loop2", "loop2_1mhz", "cm_y1_v", "cm_y2_v")}
-    density, inband = output_noise(noise_record)
-    values["out_noise_1mhz"] = 10.0 ** density
-    values["out_noise_inband_v2"] = inband
+              ("gain1", "loop1", "loop1_1mhz", "gain2", "loop2", "loop2_1mhz", "cm_y1_v", "cm_y2_v",
+               "ota1_vout_diff_mv", "ota2_vout_diff_mv")}
     for stage in ("1", "2"):
         cm = values[f"cm_y{stage}_v"]
         if not 0.8 < cm < 1.0:
             raise BenchError(f"stage {stage} output common mode {cm} V is off 0.9 V")
+
+        # an output that the deck's differential servo leaves off zero belongs to a stage
+        # railed by its input offset, and so does the gain read there
+        difference = values[f"ota{stage}_vout_diff_mv"]
+        if not abs(difference) <= OUTPUT_DIFFERENCE_MV:
+            raise BenchError(f"stage {stage} output difference {difference} mV is more than "
+                             f"{OUTPUT_DIFFERENCE_MV} mV from zero at the operating point")
+    density, inband = output_noise(noise_record)
+    values["out_noise_1mhz"] = 10.0 ** density
+    values["out_noise_inband_v2"] = inband
     beta1 = values["loop1"] / values["gain1"]
     beta2 = values["loop2"] / values["gain2"]
     gbw1 = values["loop1_1mhz"] * 1e6 / beta1

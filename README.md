@@ -176,7 +176,10 @@ four corners fell under 72 dB (74.8 dB at tt). No D3T tap kept y1 under 0.8 FS t
 The behavioural model (doc/model.rst) takes every parameter from its own run's
 characterisation of the blocks at its corner, with the extracted integrator1, in two
 ngspice runs: both loops and ota1's noise in phase 2 (benches/model_ac.sp) and a
-transient of both integrators and a second comparator (benches/model_tran.sp). It has no
+transient of both integrators and a second comparator (benches/model_tran.sp). The small-signal
+decks, and ota1_loop and ota2_loop, close each amplifier's DC loop with a bench-only servo,
+print the output difference at the operating point and give no figure where it is more
+than 5 mV from zero, so that an input offset cannot rail a stage under mismatch. It has no
 default parameter and fails without the extracted integrator1. With SIGNOFF_VIN it follows
 the transistor run at the same input and prints the agreement; without it, it prints
 the peak SNDR of an analog sine at 1 kHz and the largest difference between D3T and
