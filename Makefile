@@ -96,3 +96,24 @@ crossings: build
 	  grep '^row ' $$log || { status=1; echo "no row printed"; }; \
 	  if [ $$code -ne 0 ]; then status=1; echo "signoff sim exit $$code, last lines of $$log:"; tail -5 $$log; fi; \
 	done; done; exit $$status
+
+# outside CI: the transistor sine and the model on the same record, about 90 CPU-minutes
+# a corner, the three corners at once. SINE_RECORD=N shortens the record for a trial
+.PHONY: sine
+
+sine: netlist layout
+	signoff sim benches/sine.toml sine --corner tt,ss_cold,ss_hot -j 3 --out build/sine $(if $(SINE_RECORD),-D record=$(SINE_RECORD))
+
+# outside CI: clkgen held running for 8192 cycles at the four corners, one to two
+# CPU-hours a run; the mismatch row runs at tt with the sign-off's own draw
+.PHONY: hold mismatch
+
+hold: netlist
+	signoff sim benches/clkgen.toml clkgen_hold --out build/hold
+
+# outside CI: 40 transistor runs of the whole modulator at tt, about five CPU-hours, on
+# a draw of its own. The seed is fixed here and never chosen by a result.
+MISMATCH_SEED := 7349
+
+mismatch: build
+	signoff sim benches/mismatch.toml model --seed $(MISMATCH_SEED) --out build/mismatch $(if $(JOBS),-j $(JOBS))

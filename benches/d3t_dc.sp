@@ -51,7 +51,9 @@ set num_threads=1
 save v(clk) v(dout) v(da) v(db) v(en) v(xmod.rst) v(xmod.p1) v(xmod.p2) v(xmod.p1d) v(xmod.p2d)
 * the xspice bridges would otherwise drop trtol to 1 for the whole circuit
 set xtrtol=7
-tran 10n $&tstop 0 50n
+* steps of at most 10 ns, because the first step of a clock edge after a longer one
+* could settle a held latch of clkgen in its other state (doc/failures.rst)
+tran 10n $&tstop 0 10n
 wrdata d3t.txt v(clk) v(dout) v(da) v(db)
 wrdata phases.txt v(en) v(xmod.rst) v(xmod.p1) v(xmod.p2) v(xmod.p1d) v(xmod.p2d)
 .endc

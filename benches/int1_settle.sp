@@ -42,7 +42,8 @@ cw_y1n y1n 0 40f
 .control
 set num_threads=1
 save v(rst) v(p2) v(y1p) v(y1n)
-tran 1n $&tstop
+* steps of at most 10 ns, as in every bench that runs clkgen (doc/failures.rst)
+tran 1n $&tstop 0 10n
 
 * first phase 2 after reset
 meas tran trst when v(rst)=$&half fall=1 td=$&t_enable

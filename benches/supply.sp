@@ -32,7 +32,9 @@ xmod vdd 0 inp inn refp refn clk en test da db dout clk_dig
 .control
 set num_threads=1
 save i(vsup) v(en) v(xmod.rst) v(xmod.p2)
-tran 10n $&tstop 0 50n
+* steps of at most 10 ns, because the first step of a clock edge after a longer one
+* could settle a held latch of clkgen in its other state (doc/failures.rst)
+tran 10n $&tstop 0 10n
 meas tran pd_avg avg i(vsup) from=$&pd_from to=$&pd_to
 meas tran act_avg avg i(vsup) from=$&act_from to=$&act_to
 

@@ -21,7 +21,9 @@ xmod vdd 0 inp inn refp refn clk en test da db dout clk_dig
 .control
 set num_threads=1
 save v(clk) v(dout)
-tran 10n $&tstop 0 50n
+* steps of at most 10 ns, because the first step of a clock edge after a longer one
+* could settle a held latch of clkgen in its other state (doc/failures.rst)
+tran 10n $&tstop 0 10n
 let cycles = 20
 echo "cycles = $&cycles"
 rusage all

@@ -41,7 +41,9 @@ iinjn 0 vg2n 1n
 .control
 set num_threads=1
 save v(clk) v(vg2p) v(vg2n) v(refn) v(rst) v(p2)
-tran 10n $&tstop 0 50n
+* steps of at most 10 ns, because the first step of a clock edge after a longer one
+* could settle a held latch of clkgen in its other state (doc/failures.rst)
+tran 10n $&tstop 0 10n
 let vcm = (v(vg2p) + v(vg2n))/2 - v(refn)
 meas tran tlast when v(clk)=$&half rise=last
 let tread = tlast - 15e-9

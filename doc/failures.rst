@@ -320,3 +320,42 @@ effect above a few hertz. Each deck prints the output difference at the operatin
 and gives no gain or margin where it is more than 5 mV from zero. On the same six
 samples ota1 then reads 67.5 to 67.7 dB and ota2 66.9 to 67.4 dB, and gain1 2368 to 2417.
 The nominal figures at tt moved by less than 0.01 dB and 0.01 degree.
+
+rst raised again in long conversions
+------------------------------------
+
+A transistor run of the whole modulator with a sine at its input raised rst again after
+about a thousand cycles and shorted both integrators in mid-conversion. Run on the
+committed design at tt for 1300 cycles (differential sine at -4 dBFS, 5 periods in 4096
+cycles, from cycle 70, the DC deck's sources and options, steps of at most 50 ns), rst
+rose again in cycles 1006, 1068 and 1156 after the enable, for 4, 1 and 4 cycles. The
+saved nodes of clkgen showed the same event each time. In the first step of a rising
+edge of the bench clock (0.63 to 0.67 ns), which followed a step of 40 to 43 ns, the
+held second latch of the enable synchroniser (sync2_h, with its 4.5 fF capacitor) moved
+from 0 to between 1.05 and 1.28 V, while its input switch was off and both its input
+(sync1_n) and its feedback (sync2_b) were at 0 V. No physical path can move that
+charge, so the state was the other solution of the step's equations, which a latch
+always has when the step is long against its regeneration. run fell, the phases
+stopped and the counter cleared, and at the next rising edge run returned and the
+counter ran its three cycles again. A restart of this kind inside the reset sequence
+adds cycles to it, which would explain the mismatch sample that counted 4 reset cycles.
+That sample's seed is not known, and the case was not reproduced.
+
+The same 1300-cycle run was repeated with one change at a time:
+
+=================================================== ============ =========== =========== ==========
+Change                                              rst pulses   CPU (s)     Time points Iterations
+=================================================== ============ =========== =========== ==========
+none (chgtol 5e-15, steps of at most 50 ns)         3            2,494       534,461     2,497,508
+4.5 fF capacitors on the six counter storage nodes  1            2,559       536,216     2,510,185
+chgtol 1e-15                                        4            3,551       826,606     3,340,601
+steps of at most 10 ns                              0            2,840       630,686     2,758,095
+=================================================== ============ =========== =========== ==========
+
+The CPU time is user and system time from ``/usr/bin/time``, with six to eight other
+simulations on the machine. The capacitors on the counter did not help, because the flip is in the synchroniser,
+whose storage nodes already carry them, and a tighter charge tolerance did not help
+either. A reltol 1e-5 rerun was not made: at about seven times the cost it would take
+about five CPU-hours for 1300 cycles. Every bench that runs clkgen now limits the time
+step to 10 ns, at about 14% more CPU time and 18% more time points, and the counter
+keeps its committed devices.

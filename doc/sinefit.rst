@@ -159,3 +159,49 @@ most when the fit's residual was weighted as the window weights the bitstream. W
 input noise it was 0.049 dB rms and 0.119 dB at most. At 128 periods the records without
 input noise reached 0.574 dB. The bench's loop records are therefore 512 periods long,
 and a single model record can differ from its FFT by about 0.4 dB.
+
+Short records
+-------------
+
+A transistor run of the whole modulator costs about 2.4 CPU-seconds a cycle, so its
+sine records are 2048 cycles long, far under the 32 register periods that the decimator
+needs. ``short_measurement(bits, cycles)`` measures such a record by one Hann-windowed
+FFT, as ``sndr_fft_db`` does, and also gives HD2 and HD3 from the harmonics' centre bins
+against the sine's. The record holds a whole number of sine periods, and the third
+harmonic must lie in band (at 2048 cycles, bins 2 to 8 hold the band, so ``cycles`` is 2).
+The noise is summed over the in-band bins that hold neither dc nor the sine, and it is
+not scaled up for the bins left out, because the loop's noise rises as f^4: below bin 4
+of 2048 the plan's loop holds 1.4% of its in-band noise, and 17% with the design's kT/C
+noise at 85 C. Scaling by the count of bins read 2.7 dB under the long-record fit on the
+plan's loop. Without it, the mean over 32 records of 2048 cycles at -4 dBFS and 1 kHz
+read 83.23 dB against 83.28 dB by the fit on one long record. A single record scatters by
+about 3.3 dB (one standard deviation), so the model is read over eight noise seeds on
+the transistor record's input.
+
+Tracking error
+--------------
+
+A DC mean cannot show a loop with one more cycle of delay or a wrong coefficient, since
+such a loop still returns its DC input. ``dcmean.tracking_errors`` takes moving sinc²
+means of 128 cycles of the bitstream and of the applied input, the input delayed by the
+loop's own delay, and gives their differences. With the quantizer as a gain, the signal
+transfer of the loop has a group delay at dc of b2 / (a1 a2) = 2 cycles whatever the
+gain, which the plan's loop shows in simulation (2.0000 cycles, and 3.0001 with
+b2 = 0.15). The input of each cycle is taken at the fall of p1d in the transistor
+record, and dout is the decision at the start of phase 1 of the same cycle. The largest
+error is taken after the record's mean error, which the DC rows judge, is taken out:
+the charge injection alone moves the mean by about 0.06% FS at tt.
+
+The row sine_track of the sign-off runs a 2.5 kHz sine at -6 dBFS with its peak in the
+middle of a 280-cycle record that starts 70 cycles after the enable, so that the slope
+changes sign across the record and a delay fault is not taken out with the mean. Its
+limit of 0.2% FS comes from these readings of the same stimulus, in % FS:
+
+=================================== ================ ================ ==================
+Loop                                plan, no noise   plan, 100 draws  model at tt, 40 seeds
+                                                     of kT/C noise
+=================================== ================ ================ ==================
+as designed                         0.108            0.083 to 0.139   0.081 to 0.143
+one more cycle of DAC delay         5.48
+a1 or b2 off by 25%                 0.329 or more    0.304 or more    0.291 or more
+=================================== ================ ================ ==================

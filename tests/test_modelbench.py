@@ -31,12 +31,12 @@ def write_summing(path, offset, cycles=157):
 
 
 def fake_simulator(tmp_path, level, reset_cycles=3, printed="y1_mean_mv = 12.5", status=0, offset=2e-3,
-                   characterised=True):
+                   characterised=True, stray=()):
     """An ngspice stand-in that writes the records a real run of each deck would write."""
     records = tmp_path / "records"
     records.mkdir()
     test_dcmean.write_record(records / "dout.txt", test_dcmean.second_order(level, 157))
-    test_phases.write_record(records / "phases.txt", reset_cycles=reset_cycles)
+    test_phases.write_record(records / "phases.txt", reset_cycles=reset_cycles, stray=stray)
     write_summing(records / "summing.txt", offset)
     test_characterise.write_noise(records / "model_noise.txt")
     test_characterise.write_transient(records / "model_tran.txt")
@@ -147,6 +147,25 @@ def test_miscounted_reset_fails(bench, monkeypatch, capsys, cycles):
     monkeypatch.setenv("SIGNOFF_VIN", "0.5")
     assert modelbench.main() == 1
     assert "rst stayed high" in capsys.readouterr().err
+
+
+def test_stray_reset_fails_after_printing(bench, monkeypatch, capsys):
+    use(monkeypatch, fake_simulator(bench, 0.5, stray=[(4, 2)]))
+    monkeypatch.setenv("SIGNOFF_VIN", "0.5")
+    assert modelbench.main() == 1
+    captured = capsys.readouterr()
+    assert "rst rose 1 times" in captured.err
+    assert "rst_pulses = 1" in captured.out
+    assert "transistor_dc_error_pct_fs" in captured.out
+
+
+def test_reset_figures_printed(bench, monkeypatch, capsys):
+    use(monkeypatch, fake_simulator(bench, 0.5))
+    monkeypatch.setenv("SIGNOFF_VIN", "0.5")
+    assert modelbench.main() == 0
+    values = figures(capsys)
+    assert values["reset_cycles"] == 3
+    assert values["rst_pulses"] == 0
 
 
 def test_simulator_failure_fails(bench, monkeypatch):

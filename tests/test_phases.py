@@ -17,7 +17,8 @@ def pulse_train(time, starts, width):
     return 1.8 * wave
 
 
-def write_record(path, reset_cycles=3, gap12=6e-9, gap21=6e-9, delay1=4e-9, delay2=4e-9, cycles=12, odd_gap=None):
+def write_record(path, reset_cycles=3, gap12=6e-9, gap21=6e-9, delay1=4e-9, delay2=4e-9, cycles=12, odd_gap=None,
+                 stray=(), hold=False):
     time = np.arange(0, START + (cycles + 3) * PERIOD, 0.25e-9)
     first = START + 2 * PERIOD + 0.25 * PERIOD
     p1_starts = first + PERIOD * np.arange(cycles)
@@ -36,7 +37,10 @@ def write_record(path, reset_cycles=3, gap12=6e-9, gap21=6e-9, delay1=4e-9, dela
     en = 1.8 * np.clip((time - START) / EDGE, 0, 1)
     release = p1_starts[reset_cycles] - 1e-9
     rst = 1.8 * (time < release)
-    columns = [en, rst, p1, p2, p1d, p2d]
+    for cycle, length in stray:
+        again = p1_starts[reset_cycles + cycle] - 1e-9
+        rst = np.maximum(rst, 1.8 * ((time >= again) & (time < again + length * PERIOD)))
+    columns = [en, rst, p2] if hold else [en, rst, p1, p2, p1d, p2d]
     with open(path, "w") as handle:
         for row in zip(time, *columns):
             handle.write(" ".join(f"{row[0]:.9e} {value:.6e}" for value in row[1:]) + "\n")
@@ -103,3 +107,41 @@ def test_required_reset_length(tmp_path, capsys, cycles, status):
     write_record(record, reset_cycles=cycles)
     assert phases.main(["--record", str(record), "--reset-cycles", "3"]) == status
     assert ("reset_cycles" in capsys.readouterr().out) == (status == 0)
+
+
+def test_no_stray_reset(tmp_path, capsys):
+    record = tmp_path / "phases.txt"
+    write_record(record)
+    assert phases.main(["--record", str(record)]) == 0
+    assert figures(capsys)["rst_pulses"] == 0
+
+
+def test_stray_resets_are_counted(tmp_path, capsys):
+    record = tmp_path / "phases.txt"
+    write_record(record, stray=[(2, 1), (5, 2)])
+    assert phases.main(["--record", str(record)]) == 0
+    values = figures(capsys)
+    assert values["reset_cycles"] == 3
+    assert values["rst_pulses"] == 2
+
+
+@pytest.mark.parametrize("stray, pulses", [((), 0), (((1, 1),), 1), (((1, 1), (4, 1), (6, 2)), 3)])
+def test_hold_record(tmp_path, capsys, stray, pulses):
+    record = tmp_path / "hold.txt"
+    write_record(record, stray=stray, hold=True)
+    assert phases.main(["--record", str(record), "--hold", "--reset-cycles", "3", "--min-cycles", "8"]) == 0
+    values = figures(capsys)
+    assert values["rst_pulses"] == pulses
+    assert values["cycles_after_release"] == 9
+
+
+def test_hold_record_too_short_fails(tmp_path):
+    record = tmp_path / "hold.txt"
+    write_record(record, hold=True)
+    assert phases.main(["--record", str(record), "--hold", "--min-cycles", "8192"]) == 1
+
+
+def test_hold_record_with_full_columns_fails(tmp_path):
+    record = tmp_path / "phases.txt"
+    write_record(record)
+    assert phases.main(["--record", str(record), "--hold"]) == 1

@@ -91,6 +91,39 @@ def sinc2_mean(bits, skip, length):
     return float(np.dot(triangular_weights(length), window))
 
 
+def moving_sinc2_means(levels, length):
+    """The sinc2 mean of every run of `length` values, indexed by the run's first value."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.ndim != 1 or not np.all(np.isfinite(levels)):
+        raise RecordError("the levels must be one row of finite numbers")
+    if len(levels) < length:
+        raise RecordError(f"{len(levels)} values, {length} needed for one mean")
+    return np.convolve(levels, triangular_weights(length)[::-1], mode="valid")
+
+
+def tracking_errors(bits, inputs, delay, skip, length):
+    """Moving sinc2 means of the bits less those of the inputs `delay` cycles earlier.
+
+    Index k of both rows is cycle k. The windows start at cycle skip and end with the
+    last whole window of the bits.
+    """
+    bits = np.asarray(bits, dtype=float)
+    inputs = np.asarray(inputs, dtype=float)
+    if int(delay) != delay or delay < 0:
+        raise RecordError(f"the delay must be a whole number of cycles, not {delay}")
+    delay = int(delay)
+    if skip < delay:
+        raise RecordError(f"the first window at cycle {skip} needs inputs from cycle {skip - delay}")
+    if len(inputs) < len(bits) - delay:
+        raise RecordError(f"{len(inputs)} input samples for {len(bits)} bits delayed {delay} cycles")
+    windows = len(bits) - length + 1 - skip
+    if windows < 1:
+        raise RecordError(f"{len(bits)} bits hold no window of {length} after cycle {skip}")
+    output = moving_sinc2_means(bits, length)[skip:]
+    reference = moving_sinc2_means(inputs, length)[skip - delay : skip - delay + windows]
+    return output - reference
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--record", help="wrdata file (default: $SIGNOFF_DIR/dout.txt)")

@@ -70,11 +70,10 @@ def transistor_dc(directory, vin):
     deck = write_deck(directory, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), DECK)
     text = simulate(deck)
 
-    # a miscounted reset means the run did not follow the design's sequence
     time, waves = read_columns(Path(directory) / "phases.txt", len(phases.SIGNALS))
     reset_cycles = phases.measure(time, waves)[0]
-    if reset_cycles != RESET_CYCLES:
-        raise BenchError(f"rst stayed high for {reset_cycles} cycles, not {RESET_CYCLES}")
+    signals = dict(zip(phases.SIGNALS, waves.T))
+    stray = phases.hold(time, signals["en"], signals["rst"], signals["p2"])[1]
 
     time, clock, dout = read_record(Path(directory) / "dout.txt")
     bits = bitstream(time, clock, dout, ENABLE_S, SKIP_CYCLES + MEAN_CYCLES)
@@ -82,7 +81,7 @@ def transistor_dc(directory, vin):
 
     time, waves = read_columns(Path(directory) / "summing.txt", 3)
     offset = summing_offset(time, *waves.T, ENABLE_S + SKIP_CYCLES * PERIOD_S)
-    return mean, printed(text, "y1_mean_mv"), offset
+    return mean, printed(text, "y1_mean_mv"), offset, reset_cycles, stray
 
 
 def parameters(directory):
@@ -104,7 +103,7 @@ def print_parameters(values, extra):
 
 
 def dc_figures(directory, vin):
-    mean, y1_mean_mv, offset = transistor_dc(directory, vin)
+    mean, y1_mean_mv, offset, reset_cycles, stray = transistor_dc(directory, vin)
     values, extra = parameters(directory)
 
     # ota1's offset differs between mismatch samples of different decks, so the model
@@ -121,6 +120,15 @@ def dc_figures(directory, vin):
     print(f"model_mean_fs = {model_mean:.6f}")
     print(f"model_dc_error_pct_fs = {abs(model_mean - vin) * 100:.4f}")
     print(f"dc_agreement_pct_fs = {abs(model_mean - mean) * 100:.4f}")
+    print(f"reset_cycles = {reset_cycles}")
+    print(f"rst_pulses = {stray}")
+
+    # a miscounted or repeated reset means the run did not follow the design's sequence,
+    # so its figures stand printed above and the run fails
+    if reset_cycles != RESET_CYCLES:
+        raise BenchError(f"rst stayed high for {reset_cycles} cycles, not {RESET_CYCLES}")
+    if stray:
+        raise BenchError(f"rst rose {stray} times after the reset sequence")
 
 
 def sine_lanes(amplitudes_fs, phases_rad):

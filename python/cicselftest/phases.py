@@ -5,6 +5,8 @@ Edges are taken where a signal crosses half the supply. The reset length is
 the count of phase-2 pulses that start after the enable edge and before rst
 falls. The gaps run from the fall of one phase to the rise of the other, and
 the delayed phases fall after their own phase, over every cycle after rst falls.
+Once rst has fallen it must stay low until en falls, so every later rise of rst is
+counted as a stray pulse.
 """
 import argparse
 import os
@@ -35,6 +37,32 @@ def preceding(events, after):
     return np.array(delays)
 
 
+def reset_sequence(enable, rst_rises, rst_falls, p2_rises):
+    """Phase-2 pulses from the enable to rst's fall, and rst's rises after that fall."""
+    if len(enable) != 1:
+        raise RecordError(f"en rises {len(enable)} times, once expected")
+    falls = rst_falls[rst_falls > enable[0]]
+    if not len(falls):
+        raise RecordError("rst does not fall after the enable")
+    release = falls[0]
+    reset_cycles = int(np.count_nonzero((p2_rises > enable[0]) & (p2_rises < release)))
+    stray = int(np.count_nonzero(rst_rises > release))
+    return reset_cycles, release, stray
+
+
+def hold(time, en, rst, p2):
+    """Reset length, rst pulses after the release and phase-2 pulses after it."""
+    supply = max(en.max(), rst.max(), p2.max())
+    if supply < 1.0:
+        raise RecordError(f"highest level in the record is {supply:.3f} V")
+    half = 0.5 * supply
+    p2_rises = crossings(time, p2, half, True)
+    reset_cycles, release, stray = reset_sequence(crossings(time, en, half, True),
+                                                  crossings(time, rst, half, True),
+                                                  crossings(time, rst, half, False), p2_rises)
+    return reset_cycles, stray, int(np.count_nonzero(p2_rises > release))
+
+
 def measure(time, waves):
     signals = dict(zip(SIGNALS, waves.T))
     supply = max(wave.max() for wave in waves.T)
@@ -47,16 +75,8 @@ def measure(time, waves):
         for rising in (True, False)
     }
 
-    enable = edge[("en", True)]
-    if len(enable) != 1:
-        raise RecordError(f"en rises {len(enable)} times, once expected")
-    release = edge[("rst", False)]
-    release = release[release > enable[0]]
-    if not len(release):
-        raise RecordError("rst does not fall after the enable")
-    release = release[0]
-    pulses = edge[("p2", True)]
-    reset_cycles = int(np.count_nonzero((pulses > enable[0]) & (pulses < release)))
+    reset_cycles, release, _ = reset_sequence(edge[("en", True)], edge[("rst", True)],
+                                              edge[("rst", False)], edge[("p2", True)])
 
     def running(events):
         return events[events > release]
@@ -78,12 +98,24 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--record", help="wrdata file (default: $SIGNOFF_DIR/phases.txt)")
     parser.add_argument("--reset-cycles", type=int, help="fail unless the reset ran exactly this many cycles")
+    parser.add_argument("--hold", action="store_true",
+                        help="the record holds only v(en) v(rst) v(p2): count rst pulses after the release")
+    parser.add_argument("--min-cycles", type=int, default=0,
+                        help="with --hold, fail unless the record runs this many cycles after the release")
     args = parser.parse_args(argv)
 
     try:
         record = args.record or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "phases.txt")
-        time, waves = read_columns(record, len(SIGNALS))
-        reset_cycles, gaps, delays = measure(time, waves)
+        if args.hold:
+            time, waves = read_columns(record, 3)
+            reset_cycles, stray, cycles = hold(time, *waves.T)
+            if cycles < args.min_cycles:
+                raise RecordError(f"{cycles} cycles after rst fell, {args.min_cycles} needed")
+        else:
+            time, waves = read_columns(record, len(SIGNALS))
+            reset_cycles, gaps, delays = measure(time, waves)
+            signals = dict(zip(SIGNALS, waves.T))
+            stray = hold(time, signals["en"], signals["rst"], signals["p2"])[1]
         if args.reset_cycles is not None and reset_cycles != args.reset_cycles:
             raise RecordError(f"rst stayed high for {reset_cycles} cycles, not {args.reset_cycles}")
     except RecordError as error:
@@ -91,6 +123,10 @@ def main(argv=None):
         return 1
 
     print(f"reset_cycles = {reset_cycles}")
+    print(f"rst_pulses = {stray}")
+    if args.hold:
+        print(f"cycles_after_release = {cycles}")
+        return 0
     print(f"gap_min_ns = {gaps.min() * 1e9:.3f}")
     print(f"gap_max_ns = {gaps.max() * 1e9:.3f}")
     print(f"delayed_fall_min_ns = {delays.min() * 1e9:.3f}")

@@ -30,6 +30,9 @@ PHASE_TOLERANCE_RAD = 0.1
 AMPLITUDE_TOLERANCE = 0.01
 KNOWN_TOLERANCE_DB = 0.3
 
+# short records, too short for the decimator
+SHORT_RECORD_CYCLES = 2048
+
 
 class MeasurementError(Exception):
     pass
@@ -47,6 +50,15 @@ class SineFit:
 @dataclass
 class Measurement:
     sndr_db: float
+    amplitude: float
+    phase: float
+
+
+@dataclass
+class Spectrum:
+    sndr_db: float
+    hd2_dbc: float
+    hd3_dbc: float
     amplitude: float
     phase: float
 
@@ -225,6 +237,15 @@ def fit_measurement(bits, cycles, osr=OSR):
     return Measurement(sndr, fit.amplitude, float(phase))
 
 
+def band_powers(power, cycles, edge):
+    """Signal in the sine's three bins, and noise in bins 2 to the edge bin (half weight) less those."""
+    weights = np.ones(edge + 1)
+    weights[edge] = 0.5
+    weights[:2] = 0.0
+    weights[cycles - 1 : cycles + 2] = 0.0
+    return power[cycles - 1 : cycles + 2].sum(), np.dot(weights, power[: edge + 1])
+
+
 def fft_measurement(bits, cycles, osr=OSR):
     """Hann-windowed FFT of the whole bitstream.
 
@@ -240,17 +261,54 @@ def fft_measurement(bits, cycles, osr=OSR):
 
     # dc bins and signal bins out, half of the edge bin in as the fit's decimator passes it
     edge = band_edge_bin(count, osr)
-    weights = np.ones(edge + 1)
-    weights[edge] = 0.5
-    weights[:2] = 0.0
-    weights[cycles - 1 : cycles + 2] = 0.0
-    signal = power[cycles - 1 : cycles + 2].sum()
-    noise = np.dot(weights, power[: edge + 1])
+    signal, noise = band_powers(power, cycles, edge)
 
     # a coherent sine of amplitude a leaves 3 a^2 count^2 / 32 in its three bins
     amplitude = np.sqrt(32.0 * signal / 3.0) / count
     phase = (np.angle(spectrum[cycles]) + np.pi / 2.0) % (2.0 * np.pi)
     return Measurement(power_ratio_db(signal, noise), float(amplitude), float(phase))
+
+
+def short_measurement(bits, cycles, osr=OSR):
+    """SNDR, HD2 and HD3 (dBc) of a record of 2048 cycles or more, by one Hann-windowed FFT.
+
+    The record holds `cycles` whole sine periods, with the third harmonic in band. The
+    noise is counted as fft_measurement counts it, in the in-band bins that hold neither
+    dc nor the sine, and is not scaled up for the bins left out. The loop's quantisation
+    noise rises as f^4, so below bin 4 of 2048 the ideal loop holds 1.4% of its in-band
+    noise, and 17% with the design's kT/C noise at 85 C, where scaling by the count of
+    bins would add 78% as if the noise were white.
+    """
+    levels = to_levels(bits)
+    osr = check_osr(osr)
+    count = len(levels)
+    if count < SHORT_RECORD_CYCLES:
+        raise RecordError(f"{count} bits are fewer than the {SHORT_RECORD_CYCLES} of a short record")
+    edge = band_edge_bin(count, osr)
+    if int(cycles) != cycles or not 2 <= cycles or 3 * cycles > edge:
+        raise MeasurementError(f"cycles must be a whole number from 2 to {edge // 3} for {count} bits,"
+                               f" so that the sine clears dc and its third harmonic lies in band, not {cycles}")
+    cycles = int(cycles)
+
+    window = np.hanning(count + 1)[:-1]
+    spectrum = np.fft.rfft(levels * window)
+    power = np.abs(spectrum) ** 2
+    in_band = power[2 : edge + 1]
+    if int(np.argmax(in_band)) + 2 != cycles:
+        raise MeasurementError(f"the strongest in-band bin is {int(np.argmax(in_band)) + 2}, not the sine's"
+                               f" {cycles}, so the record is truncated or at another rate")
+
+    signal, noise = band_powers(power, cycles, edge)
+
+    # each harmonic by its centre bin against the sine's, since at bin 2 the second
+    # harmonic's side bin is the sine's
+    harmonics = power[[2 * cycles, 3 * cycles]]
+    if not np.all(harmonics > 0.0):
+        raise MeasurementError("a harmonic bin holds nothing to measure")
+    hd2, hd3 = 10.0 * np.log10(harmonics / power[cycles])
+    amplitude = np.sqrt(32.0 * signal / 3.0) / count
+    phase = (np.angle(spectrum[cycles]) + np.pi / 2.0) % (2.0 * np.pi)
+    return Spectrum(power_ratio_db(signal, noise), float(hd2), float(hd3), float(amplitude), float(phase))
 
 
 def checked(measurement, method, phase=None, amplitude=None):

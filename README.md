@@ -350,6 +350,9 @@ sign-off's verdict is its last line.
 | `make timed` | the 20-cycle whole-modulator run at ss_cold |
 | `make droop` | the test rail droop at ss_cold and ff_hot, outside CI |
 | `make crossings` | each block's shortest bench at the corner crossings of doc/crossings.rst, outside CI |
+| `make sine` | the whole modulator converting a 1 kHz sine at -4 dBFS on transistors at tt, ss_cold and ss_hot, 2048-cycle record, with the model on the same record, outside CI (`SINE_RECORD=N` for a short trial) |
+| `make mismatch` | the whole modulator on transistors at tt over 24 mismatch samples at zero input and 8 at each of -0.5 and +0.5 FS, seed 7349, with the model's agreement, outside CI |
+| `make hold` | clkgen with its loads held running for 8192 cycles after the reset sequence at the four corners and six mismatch samples, counting rst pulses, outside CI |
 | `make picture` | doc/integrator1_layout.png from the drawn GDS |
 | `python3 scripts/datasheet_plots.py build/signoff/modulator/spec/model --run NAME` | the datasheet's curves from a `signoff run` |
 | `flow/run.sh` | the test logic through the OpenROAD flow, as the flow bench runs it |
