@@ -1,4 +1,6 @@
 PDK_ROOT ?= /opt/pdk
+# the kit's magicrc reads PDK_ROOT from the environment
+export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := ota1 ota2 cmfb1 cmfb2 comparator clkgen bias swdrv sw_tg sw_n sw_p testpwr
