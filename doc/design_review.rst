@@ -306,7 +306,8 @@ the plan.
        (1.346% and 1.442% FS), with its bitstream in runs of alternating bits, y1 swinging
        ±0.53 V and its sinc² mean wandering by 1.8% FS with a period of about 300 cycles,
        and one sample counted 4 reset cycles instead of 3.
-     - The stray resets of E16 are removed by the 10 ns step limit. The samples are run
+     - The stray resets of E16 are removed by the 10 ns step limit and capacitors on the
+       counter's storage nodes. The samples are run
        again in a longer draw of their own, with the reset count and rst's later rises
        printed for every sample and a run with either off failing.
      - ``make mismatch`` (24 samples at zero input and 8 at each of ±0.5 FS, seed 7349,
@@ -317,8 +318,9 @@ the plan.
        at ss_hot against 78 to 86 dB from the model, because rst rose again during the
        conversion (first in cycle 935 at tt), which no DC run of about 150 cycles sees.
      - The cause was numerical: the first step of a clock edge after a 40 ns step settled
-       a held synchroniser latch in its other state, and a 10 ns step limit in every bench
-       that runs clkgen removes it (doc/failures.rst). A transistor sine bench, its SNDR
+       a held synchroniser latch in its other state, and a counter latch flipped by less
+       charge than the charge tolerance. A 10 ns step limit in every bench that runs clkgen
+       and 4.5 fF on each counter storage node remove both (doc/failures.rst). A transistor sine bench, its SNDR
        on short records, its model on the same record, and a short sine in CI judged by
        moving sinc² means against the applied input.
      - ``make sine`` (tt, ss_cold, ss_hot, README), row sine_track in CI, the rst count of

@@ -349,13 +349,26 @@ Change                                              rst pulses   CPU (s)     Tim
 none (chgtol 5e-15, steps of at most 50 ns)         3            2,494       534,461     2,497,508
 4.5 fF capacitors on the six counter storage nodes  1            2,559       536,216     2,510,185
 chgtol 1e-15                                        4            3,551       826,606     3,340,601
+bypass=0                                            1            3,788       537,610     2,521,991
 steps of at most 10 ns                              0            2,840       630,686     2,758,095
 =================================================== ============ =========== =========== ==========
 
 The CPU time is user and system time from ``/usr/bin/time``, with six to eight other
-simulations on the machine. The capacitors on the counter did not help, because the flip is in the synchroniser,
-whose storage nodes already carry them, and a tighter charge tolerance did not help
-either. A reltol 1e-5 rerun was not made: at about seven times the cost it would take
-about five CPU-hours for 1300 cycles. Every bench that runs clkgen now limits the time
-step to 10 ns, at about 14% more CPU time and 18% more time points, and the counter
-keeps its committed devices.
+simulations on the machine. The capacitors on the counter did not help there, because
+the flip is in the synchroniser, whose storage nodes already carry them. A tighter
+charge tolerance did not help either, nor did device evaluation at every step
+(bypass=0). A reltol 1e-5 rerun was not made: at about seven times the cost it would
+take about five CPU-hours for 1300 cycles. Every bench that runs clkgen now limits the
+time step to 10 ns, at about 14% more CPU time and 18% more time points.
+
+With the step limit alone, mismatch sample 4 of the draw of ``make mismatch`` (seed
+7349) raised rst for one cycle in cycle 9 at zero input. Rerun for 14 cycles with the
+counter's nodes saved, it showed the second counter stage's phase-2 latch (hold2), held
+by its feedback switch in the gap after phase 2, fall from 1.8 to 0.23 V in one step of
+0.25 ns with its input at 1.8 V. The counter's storage nodes hold about 2 fF of gate and
+junction capacitance, so that fall moves about 3 fC, under the charge tolerance of 5 fC,
+and the step control never saw it. The same 14 cycles with 4.5 fF on each of the six
+counter storage nodes raised no stray rst. The counter's storage nodes now carry a
+1.5 x 1.5 um MIM capacitor each, as the synchroniser's do, and both measures stand: the
+capacitors make a counter flip visible to the step control, and the step limit keeps
+the first step of a clock edge from following a step of 40 ns.
