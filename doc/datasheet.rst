@@ -88,8 +88,8 @@ Timing
 Event                                  Time              Reference
 ====================================== ================= ================================
 phase 1                                clk high          p1 and p1d
-gap between the phases                 5.74 to 8.61 ns   rows phase_gap, phase_gap_max
-delayed phase fall after its phase     3.20 to 4.68 ns   rows delayed_fall, delayed_fall_max
+gap between the phases                 5.74 to 8.58 ns   rows phase_gap, phase_gap_max
+delayed phase fall after its phase     3.20 to 4.69 ns   rows delayed_fall, delayed_fall_max
 enable synchroniser                    two rising edges  en taken at a rising edge
 reset after the synchronised enable    three cycles      row reset_length
 enable to the first valid bit          5.09 us           row wake
@@ -105,7 +105,7 @@ ss_hot (85 C, 1.7 V) and ff_hot (85 C, 1.9 V), with resistors and capacitors hig
 and low at ff, unless the row names one corner. Source says where it comes from:
 extracted (integrator1 from its extraction, the rest from schematics), schematic, or
 model (the behavioural model with parameters from the same run's characterisation of
-the extracted integrator1). Run N is `.ci/run` on a clean clone of commit f97ef90 (README).
+the extracted integrator1). Run R is `.ci/run` on a clean clone of commit c048989 (README).
 
 .. list-table::
    :header-rows: 1
@@ -119,136 +119,142 @@ the extracted integrator1). Run N is `.ci/run` on a clean clone of commit f97ef9
      - Run
    * - dc_conversion: DC conversion error, -0.5, 0, +0.5 FS
      - ≤ 1 % FS
-     - 0.096
-     - ss_cold vin=-0.5 (also ss_hot +0.5, ff_hot 0)
+     - 0.240
+     - ss_cold vin=0.0
      - transistors, integrator1 extracted
-     - N
+     - R
    * - dc_conversion_mismatch: DC conversion error, 6 mismatch samples at 0 FS
      - ≤ 1 % FS
-     - 0.337
-     - tt vin=0.0 sample 4
+     - 0.385
+     - tt vin=0.0 sample 5
      - transistors, integrator1 extracted
-     - N
+     - R
    * - d3t_conversion: D3T DC step, tap 15
      - ≤ 1 % FS
      - 0.0962
      - tt
      - transistors, integrator1 extracted
-     - N
+     - R
    * - ota1_gain: ota1 DC gain
      - ≥ 60 dB
      - 65.7
      - ss_cold
      - transistors, integrator1 extracted
-     - N
+     - R
    * - ota1_pm: ota1 phase margin
      - ≥ 55 deg
      - 82.1
      - ff_hot
      - transistors, integrator1 extracted
-     - N
+     - R
    * - ota1_cm_pm: ota1 common-mode phase margin
      - ≥ 45 deg
      - 81.8
      - ss_cold
      - transistors, integrator1 extracted
-     - N
+     - R
    * - ota2_pm: ota2 phase margin
      - ≥ 45 deg
      - 84.6
      - ff_hot
      - transistors, integrator1 extracted
-     - N
+     - R
    * - ota2_cm_pm: ota2 common-mode phase margin
      - ≥ 45 deg
      - 69.9
      - ss_cold
      - schematic (no integrator1 in the bench)
-     - N
+     - R
    * - int1_settle: first integrator settling to 0.1%
      - ≤ 180 ns
-     - 105.0
+     - 77.1
      - ss_cold
      - transistors, integrator1 extracted
-     - N
+     - R
    * - bias_startup: bias start-up, 1 us and 100 us ramps
      - ≤ 10 us
      - 0.85
      - ss_cold ramp_us=1
      - schematic (no integrator1 in the bench)
-     - N
+     - R
    * - wake: enable to valid bitstream
      - ≤ 10 us (stretch ≤ 4)
      - 5.09
      - every corner
      - transistors, integrator1 extracted
-     - N
+     - R
    * - idd_active: active supply current at tt
      - ≤ 400 uA
      - 231.6
      - tt
      - transistors, integrator1 extracted
-     - N
+     - R
    * - idd_pd: power-down current at ff_hot
      - ≤ 2 uA
      - 1.02
      - ff_hot
      - transistors, integrator1 extracted
-     - N
+     - R
    * - sndr_peak: peak SNDR, analog sine at 1 kHz
      - ≥ 72 dB (stretch ≥ 78)
      - 82.5
      - tt
      - model
-     - N
+     - R
    * - d3t_sndr_delta: D3T against analog SNDR, -40 to -6 dBFS
      - ≤ 2 dB
-     - 1.49
-     - ss_hot
+     - 1.67
+     - ff_hot
      - model
-     - N
+     - R
    * - model_agreement: model against transistors, DC conversion
      - ≤ 0.5 % FS
-     - 0.144
-     - ss_cold vin=0.5 (also ss_hot +0.5)
+     - 0.240
+     - ss_cold vin=0.0 (also +0.5)
      - model and transistors
-     - N
+     - R
+   * - sine_track: moving sinc² means against a 2.5 kHz sine, 280 cycles
+     - ≤ 0.2 % FS
+     - 0.120
+     - tt
+     - transistors, integrator1 extracted
+     - R
    * - fit_agreement: sine fit against FFT SNDR, synthetic records
      - ≤ 0.5 dB
      - 0.172
      - tt
      - Python, synthetic records
-     - N
+     - R
    * - logic_bench: logic bench failures
      - 0
      - 0
      - tt
      - RTL, Icarus
-     - N
+     - R
    * - logic_reset: unknown outputs after reset
      - 0
      - 0
      - tt
      - RTL, Icarus
-     - N
+     - R
    * - flow_setup: setup slack, slow and fast corners, 5% derate
      - ≥ 0 ns
      - 484.03
      - tt
      - OpenROAD flow
-     - N
+     - R
    * - flow_hold: hold slack, slow and fast corners, 5% derate
      - ≥ 0 ns
      - 0.106
      - tt
      - OpenROAD flow
-     - N
+     - R
    * - flow_route: route violations
      - 0
      - 0
      - tt
      - OpenROAD flow
-     - N
+     - R
 
 The drawn integrator1 covers 49,621 um² with zero DRC errors in KLayout and Magic and an
 LVS match. The stretch row for wake-up (4 us) is missed at every corner with 5.09 us,
@@ -267,4 +273,4 @@ Curves
    :alt: DC transfer error, transistors against the model
 
 The plots are generated by ``scripts/datasheet_plots.py`` from the model bench's folders
-of run N.
+of run R.

@@ -70,82 +70,88 @@ raises test_en.
 
 ## Results
 
-The full datasheet, with its curves, is doc/datasheet.rst. Run N is `bash .ci/run` on a
-clean clone of commit f97ef90 with an empty HOME, which ran `signoff run` on
-signoff/integrator1.toml and signoff/modulator.toml whole. Both ended SIGNOFF PASS: 34 of
-34 rows of the modulator and its three planted faults caught, and integrator1's DRC, LVS,
-int1_settle and its one planted fault. In that commit the test run printed the open
-items after the sign-off; it now prints them before, so that the sign-off's verdict is
-the last line.
+The full datasheet, with its curves, is doc/datasheet.rst. Run R is `bash .ci/run` on a
+clean clone of commit c048989 under `env -i` with only PATH, an empty HOME and CI=true,
+which ran the tests and `signoff run` on signoff/integrator1.toml and
+signoff/modulator.toml whole. integrator1 ended SIGNOFF PASS (DRC, LVS, int1_settle and
+its planted fault), all 35 rows of the modulator passed and its three planted faults were caught, and
+the last line was `SIGNOFF PASS modulator`.
 integrator1 is simulated from its extraction in every bench that instantiates it, the
 model's characterisation included, and every other block from its schematic (xschem
 leaf cells with the PDK's junction areas, SPICE levels above them, estimated wire loads
 between the blocks). Run J is `signoff sim signoff/modulator.toml int1_settle
 --schematic --corner CORNER`, once for each corner, on the tree of commit f97ef90, which
-puts integrator1's schematic back. Run H is `signoff sim signoff/modulator.toml ota1_loop
+puts integrator1's schematic back, before int1_settle limited its time step to 10 ns. Run H is `signoff sim signoff/modulator.toml ota1_loop
 ota1_cm --schematic --corner tt,ss_cold,ss_hot,ff_hot --samples 0` on commit 73aada0.
 Run H's two benches do not simulate clkgen, and neither integrator1 nor ota1 has
 changed since.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|---|
-| dc_conversion, vin -0.5 / 0 / +0.5 (% FS) | ≤ 1 | 0.048 / 0.048 / 0.000 | 0.096 / 0.048 / 0.048 | 0.000 / 0.000 / 0.096 | 0.048 / 0.096 / 0.000 | extracted integrator1, rest schematic | N |
-| dc_conversion_mismatch, 6 samples at vin 0 (% FS) | ≤ 1 | 0.000 to 0.337 | | | | extracted integrator1, rest schematic | N |
-| d3t_conversion, step +0.5 to -0.5 FS, tap 15 (% FS) | ≤ 1 | 0.0962 | | | | extracted integrator1, rest schematic | N |
-| sndr_peak, analog sine at 1 kHz, model (dB) | ≥ 72 (stretch ≥ 78) | 82.5 | 83.2 | 82.9 | 83.3 | model, parameters from the extracted integrator1 | N |
-| d3t_sndr_delta, -40 to -6 dBFS, model (dB) | ≤ 2 | 1.04 | 1.28 | 1.49 | 0.91 | model, parameters from the extracted integrator1 | N |
-| model_agreement, largest over vin -0.5 / 0 / +0.5 (% FS) | ≤ 0.5 | 0.048 | 0.144 | 0.144 | 0.096 | model against extracted integrator1, rest schematic | N |
-| int1_settle, extracted (ns) | ≤ 180 | 57.3 | 105.0 | 76.2 | 38.9 | extracted integrator1, rest schematic | N |
+| dc_conversion, vin -0.5 / 0 / +0.5 (% FS) | ≤ 1 | 0.048 / 0.048 / 0.048 | 0.144 / 0.240 / 0.144 | 0.048 / 0.000 / 0.000 | 0.048 / 0.096 / 0.000 | extracted integrator1, rest schematic | R |
+| dc_conversion_mismatch, 6 samples at vin 0 (% FS) | ≤ 1 | 0.096 to 0.385 |  |  |  | extracted integrator1, rest schematic | R |
+| d3t_conversion, step +0.5 to -0.5 FS, tap 15 (% FS) | ≤ 1 | 0.0962 |  |  |  | extracted integrator1, rest schematic | R |
+| sndr_peak, analog sine at 1 kHz, model (dB) | ≥ 72 (stretch ≥ 78) | 82.5 | 82.9 | 83.1 | 82.9 | model, parameters from the extracted integrator1 | R |
+| d3t_sndr_delta, -40 to -6 dBFS, model (dB) | ≤ 2 | 1.28 | 1.34 | 1.32 | 1.67 | model, parameters from the extracted integrator1 | R |
+| model_agreement, largest over vin -0.5 / 0 / +0.5 (% FS) | ≤ 0.5 | 0.000 | 0.240 | 0.048 | 0.096 | model against extracted integrator1, rest schematic | R |
+| int1_settle, extracted (ns) | ≤ 180 | 50.4 | 77.1 | 65.1 | 38.4 | extracted integrator1, rest schematic | R |
 | int1_settle, schematic (ns) | ≤ 180 | 51.4 | 123.2 | 69.7 | 32.4 | schematic | J |
-| ota1_gain, lower of p1 and p2, extracted (dB) | ≥ 60 | 67.6 | 65.7 | 67.1 | 66.0 | extracted integrator1, rest schematic | N |
+| ota1_gain, lower of p1 and p2, extracted (dB) | ≥ 60 | 67.6 | 65.7 | 67.1 | 66.0 | extracted integrator1, rest schematic | R |
 | ota1_gain, schematic (dB) | ≥ 60 | 67.6 | 65.7 | 67.1 | 66.0 | schematic | H |
-| ota1_pm, lower of p1 and p2, extracted (deg) | ≥ 55 | 84.3 | 92.4 | 89.9 | 82.1 | extracted integrator1, rest schematic | N |
+| ota1_pm, lower of p1 and p2, extracted (deg) | ≥ 55 | 84.3 | 92.4 | 89.9 | 82.1 | extracted integrator1, rest schematic | R |
 | ota1_pm, schematic (deg) | ≥ 55 | 87.6 | 96.5 | 95.3 | 83.9 | schematic | H |
-| ota1_cm_pm, extracted (deg) | ≥ 45 | 86.0 | 81.8 | 84.1 | 88.5 | extracted integrator1, rest schematic | N |
+| ota1_cm_pm, extracted (deg) | ≥ 45 | 86.0 | 81.8 | 84.1 | 88.5 | extracted integrator1, rest schematic | R |
 | ota1_cm_pm, schematic (deg) | ≥ 45 | 79.3 | 78.3 | 79.8 | 81.1 | schematic | H |
-| ota2_pm (deg) | ≥ 45 | 85.6 | 90.5 | 87.6 | 84.6 | extracted integrator1, rest schematic | N |
-| ota2_cm_pm (deg) | ≥ 45 | 75.0 | 69.9 | 73.2 | 77.4 | schematic (no integrator1 in the bench) | N |
-| wake, enable to valid bitstream (us) | ≤ 10 (stretch ≤ 4) | 5.09 | 5.09 | 5.09 | 5.09 | extracted integrator1, rest schematic | N |
-| bias_startup, 1 us / 100 us ramp (us) | ≤ 10 | 0.43 / 0.00 | 0.85 / 0.00 | 0.49 / 0.00 | 0.27 / 0.00 | schematic (no integrator1 in the bench) | N |
-| idd_active (uA) | ≤ 400 at tt | 231.6 | | | | extracted integrator1, rest schematic | N |
-| idd_pd, test_pwr low (uA) | ≤ 2 at ff_hot | | | | 1.02 | extracted integrator1, rest schematic | N |
-| vg2_hold, 1 fC a cycle for 60 cycles (mV, own) | ≤ 25 at tt | 11.3 | | | | extracted integrator1, rest schematic | N |
-| d3t_sequence (cycles, own) | 0 at tt | 0 | | | | extracted integrator1, rest schematic | N |
-| reset_length (cycles, own) | 3 | 3 | 3 | 3 | 3 | extracted integrator1, rest schematic | N |
-| phase_gap (ns, own) | ≥ 5 | 6.59 | 8.44 | 8.31 | 5.74 | extracted integrator1, rest schematic | N |
-| phase_gap_max (ns, own) | ≤ 10 | 6.70 | 8.61 | 8.45 | 5.83 | extracted integrator1, rest schematic | N |
-| delayed_fall (ns, own) | ≥ 3 | 3.64 | 4.58 | 4.56 | 3.20 | extracted integrator1, rest schematic | N |
-| delayed_fall_max (ns, own) | ≤ 5 | 3.71 | 4.67 | 4.68 | 3.25 | extracted integrator1, rest schematic | N |
-| test_rail_order (ns, own) | ≥ 0 | 5.2 | 6.5 | 7.5 | 4.3 | schematic (no integrator1 in the bench) | N |
-| test_isolation (mV, own) | ≤ 100 | 1.45 | 1.32 | 1.91 | 1.54 | schematic (no integrator1 in the bench) | N |
-| stimulus_isolation (mV, own) | ≤ 100 | 0.29 | 0.24 | 0.28 | 0.08 | schematic (no integrator1 in the bench) | N |
-| isolation_crossover (nA, own) | -100 to 100 | -43.9 | -30.0 | -25.9 | -57.5 | schematic (no integrator1 in the bench) | N |
-| subdcc_mismatch, 6 samples (%, own) | -0.9 to 0.9 | 0.030 to 0.084 | | | | extracted integrator1, rest schematic | N |
-| fit_agreement, sine fit against FFT on synthetic records (dB) | ≤ 0.5 | 0.172 | | | | Python on synthetic records | N |
-| logic_bench, failures | 0 | 0 | | | | RTL in Icarus | N |
-| logic_reset, unknown outputs after reset | 0 | 0 | | | | RTL in Icarus | N |
-| flow_setup, worst setup slack (ns) | ≥ 0 | 484.03 | | | | OpenROAD flow | N |
-| flow_hold, worst hold slack (ns) | ≥ 0 | 0.106 | | | | OpenROAD flow | N |
-| flow_route, route violations | 0 | 0 | | | | OpenROAD flow | N |
+| ota2_pm (deg) | ≥ 45 | 85.6 | 90.5 | 87.6 | 84.6 | extracted integrator1, rest schematic | R |
+| ota2_cm_pm (deg) | ≥ 45 | 75.0 | 69.9 | 73.2 | 77.4 | schematic (no integrator1 in the bench) | R |
+| wake, enable to valid bitstream (us) | ≤ 10 (stretch ≤ 4) | 5.09 | 5.09 | 5.09 | 5.09 | extracted integrator1, rest schematic | R |
+| bias_startup, 1 us / 100 us ramp (us) | ≤ 10 | 0.43 / 0.00 | 0.85 / 0.00 | 0.49 / 0.00 | 0.27 / 0.00 | schematic (no integrator1 in the bench) | R |
+| idd_active (uA) | ≤ 400 at tt | 231.6 |  |  |  | extracted integrator1, rest schematic | R |
+| idd_pd, test_pwr low (uA) | ≤ 2 at ff_hot |  |  |  | 1.02 | extracted integrator1, rest schematic | R |
+| vg2_hold, 1 fC a cycle for 60 cycles (mV, own) | ≤ 25 at tt | 12.6 |  |  |  | extracted integrator1, rest schematic | R |
+| d3t_sequence (cycles, own) | 0 at tt | 0 |  |  |  | extracted integrator1, rest schematic | R |
+| reset_length (cycles, own) | 3 | 3 | 3 | 3 | 3 | extracted integrator1, rest schematic | R |
+| phase_gap (ns, own) | ≥ 5 | 6.62 | 8.48 | 8.31 | 5.74 | extracted integrator1, rest schematic | R |
+| phase_gap_max (ns, own) | ≤ 10 | 6.70 | 8.58 | 8.47 | 5.83 | extracted integrator1, rest schematic | R |
+| delayed_fall (ns, own) | ≥ 3 | 3.64 | 4.59 | 4.57 | 3.20 | extracted integrator1, rest schematic | R |
+| delayed_fall_max (ns, own) | ≤ 5 | 3.71 | 4.69 | 4.68 | 3.25 | extracted integrator1, rest schematic | R |
+| test_rail_order (ns, own) | ≥ 0 | 5.2 | 6.5 | 7.5 | 4.3 | schematic (no integrator1 in the bench) | R |
+| test_isolation (mV, own) | ≤ 100 | 1.45 | 1.32 | 1.91 | 1.54 | schematic (no integrator1 in the bench) | R |
+| stimulus_isolation (mV, own) | ≤ 100 | 0.29 | 0.24 | 0.28 | 0.08 | schematic (no integrator1 in the bench) | R |
+| isolation_crossover (nA, own) | -100 to 100 | -43.9 | -30.0 | -25.9 | -57.5 | schematic (no integrator1 in the bench) | R |
+| sine_track, 2.5 kHz at -6 dBFS, 280 cycles, largest sinc² tracking error less the mean (% FS, own) | ≤ 0.2 at tt | 0.120 |  |  |  | extracted integrator1, rest schematic | R |
+| subdcc_mismatch, 6 samples (%, own) | -0.9 to 0.9 | 0.030 to 0.084 |  |  |  | extracted integrator1, rest schematic | R |
+| fit_agreement, sine fit against FFT on synthetic records (dB) | ≤ 0.5 | 0.172 |  |  |  | Python on synthetic records | R |
+| logic_bench, failures | 0 | 0 |  |  |  | RTL in Icarus | R |
+| logic_reset, unknown outputs after reset | 0 | 0 |  |  |  | RTL in Icarus | R |
+| flow_setup, worst setup slack (ns) | ≥ 0 | 484.03 |  |  |  | OpenROAD flow | R |
+| flow_hold, worst hold slack (ns) | ≥ 0 | 0.106 |  |  |  | OpenROAD flow | R |
+| flow_route, route violations | 0 | 0 |  |  |  | OpenROAD flow | R |
 
 The drawn integrator1 covers 49,621 um² (the sign-off's figure) and has zero DRC errors
-in KLayout and Magic and an LVS match (run N). On its extraction the ota1 phase margin
-is 2 to 5 degrees lower than on the schematic, the common-mode loop crosses over at
-12.2 MHz instead of 21.9 MHz at tt with more phase margin, and the settling is 6 to 7 ns
-slower at tt, ss_hot and ff_hot and 18 ns faster at ss_cold. The sub-DCC plates run on
-tracks shared by both sides, with the top plates between vss shields, so the input
-switch lines couple 0.18 to 0.20 fF into each top plate. At zero input the mismatch
-samples read 0.000 to 0.337% FS, and each is within 0.1% FS of ota1's own offset
-(-2.10 to 3.01 mV at the summing nodes) taken over the 0.8 V full scale. The power-down
-current at ff_hot rose from 0.92 uA in run G (commit 73aada0) to 1.02 uA in run N.
-Between the two, the only change to the supply bench's circuit is clkgen's enable
-synchroniser, whose local phases toggle in power-down.
+in KLayout and Magic and an LVS match (run R). On its extraction the ota1 phase margin
+is 2 to 5 degrees lower than on the schematic, and the common-mode loop crosses over at
+12.2 MHz instead of 21.9 MHz at tt with more phase margin (runs N and H). int1_settle
+now limits its time step to 10 ns, as every bench that runs clkgen does, and reads
+38.4 to 77.1 ns on the extraction in run R, where run N read 38.9 to 105.0 ns without
+the limit; the schematic figures of run J predate it. The sub-DCC plates run on tracks
+shared by both sides, with the top plates between vss shields, so the input switch lines
+couple 0.18 to 0.20 fF into each top plate. At zero input the six mismatch samples of
+run R read 0.096 to 0.385% FS with ota1's own offset at -2.93 to -0.72 mV at the summing
+nodes. The power-down current at ff_hot rose from 0.92 uA in run G (commit 73aada0) to
+1.02 uA in run N and stays there in run R. Between runs G and N, the only change to the
+supply bench's circuit is clkgen's enable synchroniser, whose local phases toggle in
+power-down.
 
-Every row of the specification is met at every corner in run N. The stretch row for
-peak SNDR (78 dB) is met, and the stretch row for wake-up (4 us) is missed, as the
-section on wake-up explains. signoff/pending holds the project's open items: two findings
-on the test logic's rail and reset (droop-clock-tree, test-ok-release) and the CPU budget
-of `.ci/run` on a slow machine (ci-cpu-budget, see CPU time).
+Every row of the specification is met at every corner in run R, where the peak SNDR and
+the D3T row come from the model. On transistors the sine is converted in `make sine`
+(Transistor sine, below). The stretch row for peak SNDR (78 dB) is met, and the stretch
+row for wake-up (4 us) is missed, as the section on wake-up explains. signoff/pending
+holds the project's open items: two findings on the test logic's rail and reset
+(droop-clock-tree, test-ok-release), the CPU budget of `.ci/run` (ci-cpu-budget, see CPU
+time), the long clkgen bench that has completed no run (clkgen-hold), the parts of the
+mismatch and sine runs not yet made (mismatch-run, sine-corners) and the idle tone not
+yet looked for (idle-tone).
 
 Two test cases fail and stay in as listed misses (xfail), which pytest reports and
 which do not fail CI:
@@ -179,8 +185,8 @@ ngspice runs: both loops and ota1's noise in phase 2 (benches/model_ac.sp) and a
 transient of both integrators and a second comparator (benches/model_tran.sp). The small-signal
 decks, and ota1_loop and ota2_loop, close each amplifier's DC loop with a bench-only servo,
 print the output difference at the operating point and give no figure where it is more
-than 5 mV from zero, so that an input offset cannot rail a stage under mismatch. It has no
-default parameter and fails without the extracted integrator1. With SIGNOFF_VIN it follows
+than 5 mV from zero, so that an input offset cannot rail a stage under mismatch. The model
+has no default parameter and fails without the extracted integrator1. With SIGNOFF_VIN it follows
 the transistor run at the same input and prints the agreement; without it, it prints
 the peak SNDR of an analog sine at 1 kHz and the largest difference between D3T and
 analog SNDR from -40 to -6 dBFS. The D3T search chose tap 3 at every corner in run N.
@@ -198,6 +204,68 @@ planted fault (tap_off_by_one) that the bench catches. The logic goes through th
 OpenROAD flow for sky130hd at slow and fast corners with a 5% derate (doc/flow.rst, rows
 flow_setup, flow_hold and flow_route). At the fast corner its flow report in run N gives 18.3 uW
 of switching and 0.028 uW of leakage power (33.8 uW of leakage at ff, 100 C).
+
+## Transistor sine
+
+The whole modulator converts a sine on transistors in `make sine` (benches/sine.toml,
+benches/sine.sp and python/cicselftest/sinebench.py): a differential 1 kHz sine at
+-4 dBFS through the DC deck's 100 ohm sources, with its sources, impedances, options and
+tolerances, the extracted integrator1 and every other block from its schematic. The
+record is 2048 cycles long and starts 70 cycles after the enable, so it holds two sine
+periods, with HD2 and HD3 in band. Its SNDR is read by one Hann-windowed FFT over the
+in-band bins that hold neither dc nor the sine (doc/sinefit.rst, Short records). The
+model runs on the same input samples and record with the parameters of the same run's
+characterisation, over eight noise seeds, and once without its noise sources, because
+devices make no noise in an ngspice transient. Run S is `make sine` on commit c048989.
+
+@@SINE_TABLE@@
+
+The CI row sine_track runs 280 cycles of a 2.5 kHz sine at -6 dBFS at tt and holds the
+largest error of moving sinc² means of 128 cycles against the applied input, less their
+mean, to 0.2% FS. On the same stimulus the plan's loop reads 0.108% FS, and a loop with
+one more cycle of DAC delay or with a1 or b2 off by 25% reads 0.29% FS or more
+(doc/sinefit.rst, Tracking error). In run R it read 0.120% FS, where the plan's loop on
+the same input samples read 0.111% FS. That run took 165,989 time points (40,725
+rejected) and 730,972 Newton iterations.
+
+## Mismatch run
+
+`make mismatch` runs the whole modulator on transistors at tt over 24 mismatch samples
+at zero input and 8 at each of -0.5 and +0.5 FS, on seed 7349 (the Makefile's, not the
+sign-off's), with the model bench's DC figures, ota1's offset, the reset count and any
+rise of rst after the reset sequence in every sample. `python3 scripts/run_table.py
+build/mismatch/spec/model transistor_dc_error_pct_fs dc_agreement_pct_fs ota1_offset_mv
+reset_cycles rst_pulses` tabulates the run. Run M is `make mismatch JOBS=3` on commit
+c048989, which was stopped after six samples to free the machine, so 34 of the 40
+samples have not been run (signoff/pending, mismatch-run).
+
+| Sample (vin 0) | DC error (% FS) | Model agreement (% FS) | ota1 offset (mV) | Reset cycles | rst pulses after |
+|---|---|---|---|---|---|
+| 1 | 0.048 | 0.048 | 0.672 | 3 | 0 |
+| 2 | 0.000 | 0.000 | 0.361 | 3 | 0 |
+| 3 | 0.481 | 0.000 | -3.599 | 3 | 0 |
+| 4 | 0.048 | 0.096 | -0.435 | 3 | 0 |
+| 5 | 0.337 | 0.000 | -1.768 | 3 | 0 |
+| 6 | 0.048 | 0.096 | 0.773 | 3 | 0 |
+
+Each sample met the DC row (1% FS) and the agreement (0.5% FS). Before the counter's
+capacitors were added, sample 4 of the same seed raised rst for one cycle in cycle 9
+(doc/failures.rst), and read 0.144% FS. With them it read 0.048% FS and rst stayed low.
+Whether the capacitors' own mismatch moves the draw of the other devices was not
+checked.
+
+## Reset through long conversions
+
+rst must stay low from the end of the reset sequence until en falls. Every transistor
+run of the modulator (the model bench's DC runs, d3t_dc, the sine benches and the
+wake-up bench) counts the rises of rst after the sequence (`rst_pulses`), and the model
+and sine benches fail a run in which rst rose again. A stray reset came from the
+simulator's step control, not from a path in the circuit (doc/failures.rst): every bench
+that runs clkgen limits the time step to 10 ns, and each of the counter's six storage
+nodes carries a 4.5 fF MIM capacitor. The long clkgen bench (`make hold`, 8192 cycles
+after the sequence at the four corners and six mismatch samples) has completed no run,
+because clkgen alone takes about 1.2 CPU-seconds a cycle, and stands in signoff/pending
+as clkgen-hold.
 
 ## Test logic rail
 
@@ -310,6 +378,24 @@ logic bench and the flow) took 154 CPU-minutes. The 18 transistor DC runs of the
 bench take most of it; the model's characterisation (about 24 CPU-seconds in each of
 the 22 model runs), the flow (about 3 CPU-minutes), the other new benches and the two
 new faults add the rest.
+
+Run R (commit c048989, the step limit of 10 ns in every bench that runs clkgen, the
+counter's capacitors and the sine_track row) took 275.7 CPU-minutes (16,416 s user and
+124 s system) and 69 min 52 s of wall time, measured with `/usr/bin/time`, with
+`make sine` and `make mismatch` running two to five simulations beside it for most of
+the run. That is over the budget of 100 CPU-minutes, and it stands in signoff/pending
+as ci-cpu-budget. Since CPU time varies with the host and its load, the whole-modulator
+runs' counts, which do not, are these:
+
+| Run R | Runs | Newton iterations | Time points | Rejected |
+|---|---|---|---|---|
+| model bench DC runs (4 corners by 3 inputs, 6 mismatch samples) | 18 | 5,502,332 | 1,276,694 | 313,306 |
+| of which tt at +0.5 FS | 1 | 314,203 | 70,994 | 17,320 |
+| sine_track (350 cycles at tt) | 1 | 730,972 | 165,989 | 40,725 |
+
+The tt +0.5 FS run took 282,873 Newton iterations and 60,374 time points with the 50 ns
+limit (table below), so the 10 ns limit costs 11% more iterations and 18% more time
+points there, as on the 1300-cycle runs of doc/failures.rst.
 
 The tolerances cannot buy the budget back. The same DC run, run four at once with
 `signoff sim ... model --corner tt --samples 0 --at vin=0.5 -j 1` and other options, read:
