@@ -218,7 +218,10 @@ model runs on the same input samples and record with the parameters of the same 
 characterisation, over eight noise seeds, and once without its noise sources, because
 devices make no noise in an ngspice transient. Run S is `make sine` on commit c048989.
 
-@@SINE_TABLE@@
+The run at tt had not finished when this was written (ss_cold and ss_hot were stopped
+to free the machine), so no transistor sine SNDR stands here, and the peak SNDR row on
+transistors and the model's agreement within 3 dB stand in signoff/pending as sine-tt
+and sine-corners.
 
 The CI row sine_track runs 280 cycles of a 2.5 kHz sine at -6 dBFS at tt and holds the
 largest error of moving sinc² means of 128 cycles against the applied input, less their
@@ -235,9 +238,11 @@ at zero input and 8 at each of -0.5 and +0.5 FS, on seed 7349 (the Makefile's, n
 sign-off's), with the model bench's DC figures, ota1's offset, the reset count and any
 rise of rst after the reset sequence in every sample. `python3 scripts/run_table.py
 build/mismatch/spec/model transistor_dc_error_pct_fs dc_agreement_pct_fs ota1_offset_mv
-reset_cycles rst_pulses` tabulates the run. Run M is `make mismatch JOBS=3` on commit
-c048989, which was stopped after six samples to free the machine, so 34 of the 40
-samples have not been run (signoff/pending, mismatch-run).
+reset_cycles rst_pulses` tabulates the run. Run M is `make mismatch JOBS=7` on commit
+c048989. Its first 14 samples at zero input had finished when this table was written;
+an earlier start of the same target read samples 1 to 6 to the same digits. The other
+10 samples at zero input and the 16 at ±0.5 FS are not in it (signoff/pending,
+mismatch-run).
 
 | Sample (vin 0) | DC error (% FS) | Model agreement (% FS) | ota1 offset (mV) | Reset cycles | rst pulses after |
 |---|---|---|---|---|---|
@@ -247,8 +252,17 @@ samples have not been run (signoff/pending, mismatch-run).
 | 4 | 0.048 | 0.096 | -0.435 | 3 | 0 |
 | 5 | 0.337 | 0.000 | -1.768 | 3 | 0 |
 | 6 | 0.048 | 0.096 | 0.773 | 3 | 0 |
+| 7 | 0.000 | 0.000 | 0.094 | 3 | 0 |
+| 8 | 0.192 | 0.048 | -0.886 | 3 | 0 |
+| 9 | 0.048 | 0.000 | 0.764 | 3 | 0 |
+| 10 | 0.721 | 0.048 | -5.420 | 3 | 0 |
+| 11 | 0.240 | 0.000 | -1.341 | 3 | 0 |
+| 12 | 0.144 | 0.000 | 1.209 | 3 | 0 |
+| 13 | 0.000 | 0.000 | 0.464 | 3 | 0 |
+| 14 | 0.096 | 0.048 | -0.628 | 3 | 0 |
 
-Each sample met the DC row (1% FS) and the agreement (0.5% FS). Before the counter's
+Each sample met the DC row (1% FS, at most 0.721% FS in sample 10, whose ota1 offset is
+-5.42 mV) and the agreement (0.5% FS, at most 0.096% FS). Before the counter's
 capacitors were added, sample 4 of the same seed raised rst for one cycle in cycle 9
 (doc/failures.rst), and read 0.144% FS. With them it read 0.048% FS and rst stayed low.
 Whether the capacitors' own mismatch moves the draw of the other devices was not
