@@ -37,13 +37,13 @@ cw_y1p y1p 0 40f
 cw_y1n y1n 0 40f
 
 .csparam half={vdd/2}
-.csparam tstop={ten+10*tclk}
+.csparam tstop={ten+6*tclk}
 .csparam t_enable={ten}
 .control
 set num_threads=1
 save v(rst) v(p2) v(y1p) v(y1n)
-* steps of at most 10 ns, as in every bench that runs clkgen (doc/failures.rst)
-tran 1n $&tstop 0 10n
+* steps of at most 0.5 ns to resolve the 0.1% band
+tran 0.5n $&tstop 0 0.5n
 
 * first phase 2 after reset
 meas tran trst when v(rst)=$&half fall=1 td=$&t_enable
