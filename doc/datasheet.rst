@@ -43,7 +43,7 @@ vdd, vss     supply    VDDA (1.7 to 1.9 V) and ground
 inp, inn     in        analog input, 0.9 V common mode, ±0.4 V a side at full scale
 refp, refn   in        references, 1.3 V and 0.5 V; refn is also the summing-node level
 clk          in        1.024 MHz clock, 50% duty, high in phase 1
-en           in        1 runs, 0 powers down and resets both integrators
+en           in        1 runs, 0 powers down, taken through two clk edges
 test         in        test mode, from the test logic
 da, db       in        the two stimulus bits, from the test logic
 test_pwr     in        1 powers the test logic's rail vdd_test
@@ -66,14 +66,21 @@ Mode             Inputs                                                Loop inpu
 normal           en = 1, test = 0                                      inp - inn
 D3T              en = 1, test = 1, tap 1 to 15                         (d[n] + d[n-tap])/2
 raw bitstream    en = 1, test = 1, tap 0                               d[n]
-power-down       en = 0                                                none, all phases low
+power-down       en = 0, two clk edges                                 none, all phases low
 test logic       test_pwr = 1, then shift_en to load, test_en to run  (register)
 ================ ===================================================== ==================
 
-In power-down the bias, both amplifiers and the comparator are off, rst holds both
-integrators in reset and dout is low. clk_dig follows the inverted clock while en is low
-and test_ok is high, so a tester loads the 1024 bits in power-down. While test_ok is low
-clk_dig is held low, and test, da and db are isolated in the switch drivers.
+In power-down the bias, both amplifiers and the comparator are off and dout is low.
+rst and the phase gates follow en through two clk edges. If clk stops sooner, a phase
+can stay high and rst low through the power-down. The wake-up time holds when clk runs
+for two cycles with en low before en rises.
+
+Hold en low while VDDA ramps and raise it after clk has run with VDDA in range. With en
+high during the ramp the reset sequence can be skipped, and the wake-up time is not met.
+
+clk_dig follows the inverted clock while en is low and test_ok is high, so a tester
+loads the 1024 bits in power-down. While test_ok is low clk_dig is held low, and test,
+da and db are isolated in the switch drivers.
 
 The tester raises test_pwr, waits for the register's reset to release (test_ok rises
 once vdd_test is above 90% of VDDA), shifts the pattern in with shift_en high and
@@ -105,7 +112,8 @@ ss_hot (85 C, 1.7 V) and ff_hot (85 C, 1.9 V), with resistors and capacitors hig
 and low at ff, unless the row names one corner. Source says where it comes from:
 extracted (integrator1 from its extraction, the rest from schematics), schematic, or
 model (the behavioural model with parameters from the same run's characterisation of
-the extracted integrator1). Run R is `.ci/run` on a clean clone of commit c048989 (README).
+the extracted integrator1). Run R is `.ci/run` on a clean clone of commit c048989, and
+run T is int1_settle alone at each corner on commit 709981d (README).
 
 .. list-table::
    :header-rows: 1
@@ -167,10 +175,10 @@ the extracted integrator1). Run R is `.ci/run` on a clean clone of commit c04898
      - R
    * - int1_settle: first integrator settling to 0.1%
      - ≤ 180 ns
-     - 77.1
+     - 94.0
      - ss_cold
      - transistors, integrator1 extracted
-     - R
+     - T
    * - bias_startup: bias start-up, 1 us and 100 us ramps
      - ≤ 10 us
      - 0.85

@@ -326,3 +326,10 @@ the plan.
      - ``make sine`` (tt, ss_cold, ss_hot, README), row sine_track in CI, the rst count of
        every model and sine run; the long clkgen bench (``make hold``) has completed no run
        and stands in signoff/pending as clkgen-hold.
+   * - E17
+     - low
+     - int1_settle with 10 ns steps read 50.4 to 77.1 ns, over a tenth low, and the
+       datasheet's power-up and power-down statements left out the two clk edges of the
+       enable synchroniser.
+     - int1_settle steps 0.5 ns. The datasheet's Modes text gives the en and clk sequence.
+     - Row int1_settle (run T, README).

@@ -30,7 +30,7 @@ the loop sees the FIR-filtered stimulus (d[n] + d[n-k])/2 instead of raw shaped 
 | inp, inn | in | analog input, 0.9 V common mode, ±0.4 V a side at full scale |
 | refp, refn | in | references, 1.3 V and 0.5 V. refn is also the summing-node level vcmi |
 | clk | in | 1.024 MHz clock, 50% duty, high in phase 1 |
-| en | in | 1 runs, 0 powers down and resets both integrators |
+| en | in | 1 runs, 0 powers down, taken through two clk edges. Hold en low while VDDA ramps (doc/datasheet.rst, Modes) |
 | test, da, db | in | test mode and the two stimulus bits from the test logic, changed only on clk_dig and ignored while test_ok is low |
 | test_pwr | in | 1 powers the test logic's rail vdd_test, 0 switches it off |
 | rst_n | in | the chip's reset for the test logic, active low |
@@ -79,9 +79,10 @@ the last line was `SIGNOFF PASS modulator`.
 integrator1 is simulated from its extraction in every bench that instantiates it, the
 model's characterisation included, and every other block from its schematic (xschem
 leaf cells with the PDK's junction areas, SPICE levels above them, estimated wire loads
-between the blocks). Run J is `signoff sim signoff/modulator.toml int1_settle
---schematic --corner CORNER`, once for each corner, on the tree of commit f97ef90, which
-puts integrator1's schematic back, before int1_settle limited its time step to 10 ns. Run H is `signoff sim signoff/modulator.toml ota1_loop
+between the blocks). Run T is `signoff sim signoff/integrator1.toml int1_settle --corner
+CORNER` and `signoff sim signoff/modulator.toml int1_settle --schematic --corner CORNER`,
+once for each corner, on the tree of commit 709981d, whose int1_settle deck limits the
+time step to 0.5 ns. Run H is `signoff sim signoff/modulator.toml ota1_loop
 ota1_cm --schematic --corner tt,ss_cold,ss_hot,ff_hot --samples 0` on commit 73aada0.
 Run H's two benches do not simulate clkgen, and neither integrator1 nor ota1 has
 changed since.
@@ -94,8 +95,8 @@ changed since.
 | sndr_peak, analog sine at 1 kHz, model (dB) | ≥ 72 (stretch ≥ 78) | 82.5 | 82.9 | 83.1 | 82.9 | model, parameters from the extracted integrator1 | R |
 | d3t_sndr_delta, -40 to -6 dBFS, model (dB) | ≤ 2 | 1.28 | 1.34 | 1.32 | 1.67 | model, parameters from the extracted integrator1 | R |
 | model_agreement, largest over vin -0.5 / 0 / +0.5 (% FS) | ≤ 0.5 | 0.000 | 0.240 | 0.048 | 0.096 | model against extracted integrator1, rest schematic | R |
-| int1_settle, extracted (ns) | ≤ 180 | 50.4 | 77.1 | 65.1 | 38.4 | extracted integrator1, rest schematic | R |
-| int1_settle, schematic (ns) | ≤ 180 | 51.4 | 123.2 | 69.7 | 32.4 | schematic | J |
+| int1_settle, extracted (ns) | ≤ 180 | 57.9 | 94.0 | 76.0 | 39.5 | extracted integrator1, rest schematic | T |
+| int1_settle, schematic (ns) | ≤ 180 | 49.5 | 122.9 | 70.2 | 32.7 | schematic | T |
 | ota1_gain, lower of p1 and p2, extracted (dB) | ≥ 60 | 67.6 | 65.7 | 67.1 | 66.0 | extracted integrator1, rest schematic | R |
 | ota1_gain, schematic (dB) | ≥ 60 | 67.6 | 65.7 | 67.1 | 66.0 | schematic | H |
 | ota1_pm, lower of p1 and p2, extracted (deg) | ≥ 55 | 84.3 | 92.4 | 89.9 | 82.1 | extracted integrator1, rest schematic | R |
@@ -131,10 +132,7 @@ changed since.
 The drawn integrator1 covers 49,621 um² (the sign-off's figure) and has zero DRC errors
 in KLayout and Magic and an LVS match (run R). On its extraction the ota1 phase margin
 is 2 to 5 degrees lower than on the schematic, and the common-mode loop crosses over at
-12.2 MHz instead of 21.9 MHz at tt with more phase margin (runs N and H). int1_settle
-now limits its time step to 10 ns, as every bench that runs clkgen does, and reads
-38.4 to 77.1 ns on the extraction in run R, where run N read 38.9 to 105.0 ns without
-the limit; the schematic figures of run J predate it. The sub-DCC plates run on tracks
+12.2 MHz instead of 21.9 MHz at tt with more phase margin (runs N and H). The sub-DCC plates run on tracks
 shared by both sides, with the top plates between vss shields, so the input switch lines
 couple 0.18 to 0.20 fF into each top plate. At zero input the six mismatch samples of
 run R read 0.096 to 0.385% FS with ota1's own offset at -2.93 to -0.72 mV at the summing
@@ -410,6 +408,11 @@ runs' counts, which do not, are these:
 The tt +0.5 FS run took 282,873 Newton iterations and 60,374 time points with the 50 ns
 limit (table below), so the 10 ns limit costs 11% more iterations and 18% more time
 points there, as on the 1300-cycle runs of doc/failures.rst.
+
+int1_settle limits its time step to 0.5 ns and stops six cycles after the enable. In run
+T it took 161 to 173 CPU-seconds a corner on the extraction and 106 to 111 on the
+schematic, four run at once, so its eight runs in `.ci/run` (both configurations, on the
+extraction) take about 22 CPU-minutes.
 
 The tolerances cannot buy the budget back. The same DC run, run four at once with
 `signoff sim ... model --corner tt --samples 0 --at vin=0.5 -j 1` and other options, read:
