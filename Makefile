@@ -77,6 +77,12 @@ droop: netlist build/testpwr/register.spice
 	  signoff sim benches/testpwr.toml testpwr_droop --corner $$corner --samples 0 --out build/droop/$$corner || status=1; \
 	done; exit $$status
 
+# the D3T test program is committed; this writes it again from its generator
+.PHONY: program
+
+program:
+	$(PYTHON) -m cicselftest.testprogram --out testprogram/d3t_sine.txt
+
 clean:
 	rm -rf build
 

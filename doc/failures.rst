@@ -267,11 +267,53 @@ three-level D3T input raises the loop's in-band quantization noise at the higher
 so D3T reads 2 to 4 dB under the analog sine there whatever the noise. The analog and
 D3T lanes also drew independent noise, and the quantization of one phase of the sine
 differs from another's by about 1 dB, so the largest of 18 differences picked up scatter.
-The bench now gives a level's analog and D3T lanes the same noise and the same sine phase,
-tries the four best taps whose y1 stays under 0.8 FS with the encoder's twelve best
-windows at every level, and stores at each level the window whose D3T reading is closest
-to the analog one. On the parameters of the tt corner this read 1.42 dB with six windows
+The bench then gave a level's analog and D3T lanes the same noise and the same sine phase,
+tried the four best taps whose y1 stays under 0.8 FS with the encoder's twelve best
+windows at every level, and stored at each level the window whose D3T reading was closest
+to the analog one (replaced, next entry). On the parameters of the tt corner this read 1.42 dB with six windows
 and 1.42 dB with twelve, and at ss_cold 2.17 dB with six and 1.77 dB with twelve.
+
+D3T row met only by choosing patterns by their reading
+------------------------------------------------------
+
+The bench of the previous entry kept, at each level, the window whose D3T reading lay
+closest to the analog reading of the same corner, which a tester cannot do. Read as a
+fixed program (each level's first encoding, one tap for every level, one noise draw), the
+same runs gave 1.8 to 4.1 dB at tap 3 and 2.6 to 4.0 dB at tap 15 over the four
+corners. The bench now reads the committed program ``testprogram/d3t_sine.txt``, which
+``python/cicselftest/testprogram.py`` writes from the encoder and the plan's loop alone,
+and each level's reading is the mean over four patterns and eight noise draws.
+
+Three programs were read by the bench's D3T code on the parameters that the model bench
+printed (six significant digits) at each corner on the committed circuits. Each figure
+is the largest difference over the 18 levels, in dB, and each was largest at -6 dBFS:
+
+====================================================== ===== ======= ====== ====== ==========
+Program                                                tt    ss_cold ss_hot ff_hot largest y1
+====================================================== ===== ======= ====== ====== ==========
+1. the encoder as it is (out-of-band gain 4), tap 3    2.63  2.45    2.37   2.82   0.789 FS
+2. Butterworth poles, out-of-band gain 1.5, tap 3      2.59  2.66    2.35   3.10   0.777 FS
+3. as 1, each batch's window with the least filtered   2.42  2.25    2.34   2.36   0.838 FS
+   error below 0.2 of the clock
+====================================================== ===== ======= ====== ====== ==========
+
+Program 3 swings y1 past 0.8 FS at ss_cold and ss_hot, so it has no D3T figure there,
+and program 1 is the one committed. At -8 dBFS and below every program stays within
+1.9 dB (2.4 dB for program 2). An encoder closed around the filtered stimulus
+(d[n] + d[n-3])/2 instead of d[n] was also run, on the plan's loop alone: at an
+out-of-band gain of 4 it diverged at taps 1, 3 and 15, and at 1.5 it read 10.8 dB under
+the analog sine at -6 dBFS.
+
+The miss is the loop's. The plan's loop with kT/C noise alone loses 3.5 to 5.5 dB at
+-6 dBFS at taps 2 to 5 for out-of-band gains of 1.5, 2 and 4, least at tap 3 (3.5 to
+3.8 dB, 16 patterns and 4 draws). A 0.3 FS tone beside a -6 dBFS sine costs that loop
+1 to 5 dB anywhere from 0.02 to 0.14 of the clock and nothing from 0.17 up, and the (1 + z^-3)/2 filter leaves about 0.01 FS²
+of the encoder's second-order noise in that band. The D3T dissertation (Built-in
+Self-Test Techniques for Sigma-Delta Analog-to-Digital Converters, abstract) reports
+the same: its digital and analog SNDR agree within 1.9 dB except at its largest level.
+The loop is chaotic, so the sixth digit of a parameter moves a level's mean by up to
+about 0.3 dB: the model bench itself read program 1 at 2.97 dB at tt on the full
+parameters. The row stands in signoff/pending with the committed program's figure.
 
 Model characterisation stalled at ss_hot
 ----------------------------------------

@@ -93,13 +93,12 @@ warm-up, with the sine at bin 1 (1 kHz).
 * sndr_peak_db is the largest SNDR by sine fit of an analog sine from -15 to 0 dBFS in
   1 dB steps.
 * d3t_delta_db is the largest |SNDR(D3T) - SNDR(analog)| from -40 to -6 dBFS in 2 dB
-  steps, each level's analog sine at the phase of its stored pattern and with the same
-  noise. Every tap is tried with each level's first encoding, the four best taps whose
-  y1 stays under 0.8 FS are tried with the encoder's twelve best windows (start state
-  and phase) at every level, and each level keeps the window whose D3T reading is
-  closest to its analog one. The chosen tap, phases and start states are printed. When
-  no tap keeps y1 under 0.8 FS the bench prints no D3T figure, so signoff fails the row
-  as not measured, and the analog figures still stand.
+  steps. The bench reads the committed test program ``testprogram/d3t_sine.txt`` (four
+  patterns and one tap a level, datasheet) and searches nothing. Each pattern runs with
+  eight fixed noise draws, and its analog sine, at the pattern's amplitude and phase,
+  with the same draws. A level's reading in each mode is the mean of its 32 SNDRs. When
+  y1 swings past 0.8 FS in D3T mode the bench prints no D3T figure, so signoff fails the
+  row as not measured, and the analog figures still stand.
 
 With SIGNOFF_VIN the transistor run of ``benches/modulator_dc.sp`` is followed by the
 characterisation and the model at the same input. dc_agreement_pct_fs is the
@@ -112,8 +111,9 @@ Results
 -------
 
 In run N (`.ci/run` on commit f97ef90, README) the model read a peak SNDR of 82.5 to
-83.3 dB over the four corners, at -6 to -4 dBFS, and the D3T search chose tap 3 at every
-corner with a largest difference of 0.91 to 1.49 dB. The DC agreement with the
+83.3 dB over the four corners, at -6 to -4 dBFS. The D3T row misses at -6 dBFS on the
+committed test program, with 2.97 dB at tt, and stands in signoff/pending (doc/failures.rst).
+The DC agreement with the
 transistors was 0 to 0.144% FS over the corners and inputs, and 0 to 0.048% FS over the
 six mismatch samples, whose offsets of -2.1 to 3.0 mV the model takes from the transistor
 runs. At tt the characterisation read beta1 = 0.296 (the large input pair loads the

@@ -11,10 +11,10 @@ from pathlib import Path
 
 import numpy as np
 
-from cicselftest import characterise, phases
+from cicselftest import characterise, phases, testprogram
 from cicselftest.dcmean import RecordError, bitstream, read_columns, read_record, sinc2_mean
 from cicselftest.decks import BenchError, printed, simulate, write_deck
-from cicselftest.encoder import BITS, EncodingError, sine_candidates
+from cicselftest.encoder import BITS, EncodingError
 from cicselftest.model import ParameterError, Parameters, Stimulus, dc_mean
 from cicselftest.model import simulate as run_model
 from cicselftest.phases import crossings
@@ -37,11 +37,13 @@ MODEL_SEED = 1
 WARMUP_CYCLES = 1024
 PERIODS = 64
 PEAK_LEVELS_DBFS = np.arange(-15.0, 0.5, 1.0)
-D3T_LEVELS_DBFS = np.arange(-40.0, -5.0, 2.0)
-TAPS = list(range(1, 16))
-SHORTLIST = 4
-CANDIDATES = 12
 Y1_LIMIT_FS = 0.8
+
+# one noise draw scatters a D3T reading by about 1 dB, so each pattern runs with several
+# fixed draws, and its analog sine with the same ones
+PROGRAM = testprogram.PROGRAM
+D3T_DRAWS = 8
+LEVEL_BATCH = 6
 
 
 def environment(name):
@@ -150,6 +152,10 @@ def record_sndr(bits):
 
 
 def sndr_figures(directory, values, extra):
+    try:
+        program = testprogram.read(PROGRAM)
+    except testprogram.ProgramError as error:
+        raise BenchError(str(error)) from None
     print_parameters(values, extra)
     model = Parameters.from_dict(values)
 
@@ -164,84 +170,79 @@ def sndr_figures(directory, values, extra):
     print(f"sndr_peak_level_dbfs = {PEAK_LEVELS_DBFS[best]:.1f}")
     print(f"sndr_peak_db = {fit[best]:.3f}")
 
-    # D3T against the analog sine of the same phase and the same noise. Every tap is
-    # tried with each level's first encoding, then the best taps with each level's
-    # candidates (start state and phase). Each level stores the candidate whose D3T
-    # reading is closest to its analog one, as a test program would choose its patterns
-    candidates = [sine_candidates(level, CANDIDATES) for level in D3T_LEVELS_DBFS]
-    flat = [encoding for row in candidates for encoding in row]
-    group = np.repeat(np.arange(len(D3T_LEVELS_DBFS)), CANDIDATES)
-    u, slope = sine_lanes([e.amplitude_fs for e in flat], [e.phase_rad for e in flat])
-    bits, _ = run_model(model, Stimulus(u=u, slope=slope, group=group), MODEL_SEED)
-    analog = record_sndr(bits)[0].reshape(len(D3T_LEVELS_DBFS), CANDIDATES)
+    # D3T against the analog sine of the same amplitude, phase and noise
+    d3t, analog, swing, records = d3t_figures(model, program)
+    delta = d3t - analog
+    for level, by_d3t, by_analog, difference in zip(program, d3t, analog, delta):
+        name = f"{-level.level_dbfs:.0f}dbfs"
+        print(f"d3t_tap_{name} = {level.tap}")
+        print(f"d3t_sndr_{name}_db = {by_d3t:.3f}")
+        print(f"analog_sndr_{name}_phase_db = {by_analog:.3f}")
+        print(f"d3t_delta_{name}_db = {difference:.3f}")
+    print(f"y1_peak_d3t_fs = {swing:.3f}")
 
-    first = [row[0] for row in candidates]
-    sweep, swing = d3t_sndr(model, first, TAPS)
-    delta = np.abs(sweep - analog[:, :1]).max(axis=0)
-    usable = swing.max(axis=0) <= Y1_LIMIT_FS
-    for tap, worst, peak, ok in zip(TAPS, delta, swing.max(axis=0), usable):
-        print(f"d3t_delta_first_tap{tap}_db = {worst:.3f}")
-        print(f"y1_peak_tap{tap}_fs = {peak:.3f}")
-    # with no usable tap the D3T row has no figure, and signoff fails it as not measured;
-    # the analog figures above still stand
-    if not usable.any():
-        print(f"model: every tap swings y1 past {Y1_LIMIT_FS} of full scale, so no D3T figure",
-              file=sys.stderr)
-        return
-    shortlist = [TAPS[k] for k in np.argsort(np.where(usable, delta, np.inf))[:SHORTLIST] if usable[k]]
-
-    results = []
-    for tap in shortlist:
-        sndr, swing = d3t_sndr(model, flat, [tap], group)
-        sndr = sndr.reshape(len(D3T_LEVELS_DBFS), CANDIDATES)
-        distance = np.abs(sndr - analog)
-        best = np.argmin(np.where(swing.reshape(sndr.shape) <= Y1_LIMIT_FS, distance, np.inf), axis=1)
-        rows = np.arange(len(D3T_LEVELS_DBFS))
-        worst = float(np.abs(sndr[rows, best] - analog[rows, best]).max())
-        print(f"d3t_delta_tap{tap}_db = {worst:.3f}")
-        results.append((worst, tap, best, sndr[rows, best], analog[rows, best]))
-    worst, tap, best, by_d3t, by_analog = min(results, key=lambda result: result[0])
-
-    print(f"d3t_tap = {tap}")
-    for level, row, choice, d3t, reference in zip(D3T_LEVELS_DBFS, candidates, best, by_d3t, by_analog):
-        name = f"{-level:.0f}dbfs"
-        print(f"d3t_sndr_{name}_db = {d3t:.3f}")
-        print(f"analog_sndr_{name}_phase_db = {reference:.3f}")
-        print(f"sine_phase_{name}_rad = {row[choice].phase_rad:.6f}")
-        print(f"start_state_{name}_a = {row[choice].start_state[0]:.6f}")
-        print(f"start_state_{name}_b = {row[choice].start_state[1]:.6f}")
-        print(f"inband_error_{name}_fs2 = {row[choice].inband_error_fs2:.3e}")
-    print(f"d3t_delta_db = {worst:.3f}")
-
-    # curves and the -6 dBFS bitstreams of both modes, for the datasheet's plots
     with open(Path(directory) / "sndr_curves.csv", "w") as handle:
         handle.write("mode,level_dbfs,sndr_fit_db,sndr_fft_db\n")
         for level, by_fit, by_fft in zip(PEAK_LEVELS_DBFS, fit, fft):
             handle.write(f"analog,{level:.1f},{by_fit:.3f},{by_fft:.3f}\n")
-        for level, reference, d3t in zip(D3T_LEVELS_DBFS, by_analog, by_d3t):
-            handle.write(f"analog_phase,{level:.1f},{reference:.3f},\n")
-            handle.write(f"d3t,{level:.1f},{d3t:.3f},\n")
-    last = len(D3T_LEVELS_DBFS) - 1
-    encoding = candidates[last][best[last]]
-    u, slope = sine_lanes([encoding.amplitude_fs], [encoding.phase_rad])
-    analog_bits, _ = run_model(model, Stimulus(u=u, slope=slope, group=[last]), MODEL_SEED)
-    repeats = (WARMUP_CYCLES + PERIODS * BITS) // BITS
-    da = np.tile(2.0 * encoding.bits - 1.0, repeats)[None, :]
-    d3t_bits, _ = run_model(model, Stimulus(da=da, db=np.roll(da, tap, axis=1), group=[last]), MODEL_SEED)
-    for name, record in (("analog", analog_bits), ("d3t", d3t_bits)):
-        text = "".join("1" if bit > 0 else "0" for bit in record[0, WARMUP_CYCLES:])
+        for level, by_analog, by_d3t in zip(program, analog, d3t):
+            handle.write(f"analog_phase,{level.level_dbfs:.1f},{by_analog:.3f},\n")
+            handle.write(f"d3t,{level.level_dbfs:.1f},{by_d3t:.3f},\n")
+    for name, record in zip(("analog", "d3t"), records):
+        text = "".join("1" if bit > 0 else "0" for bit in record[WARMUP_CYCLES:])
         (Path(directory) / f"bits_{name}_6dbfs.txt").write_text(text + "\n")
 
+    # the model does not clip y1, so a program that swings it past the amplifier's range
+    # has no D3T figure, and signoff fails the row as not measured
+    if swing > Y1_LIMIT_FS:
+        print(f"model: the test program swings y1 to {swing:.3f} FS, past {Y1_LIMIT_FS}, so no D3T figure",
+              file=sys.stderr)
+        return
+    print(f"d3t_delta_db = {np.abs(delta).max():.3f}")
 
-def d3t_sndr(model, encodings, taps, group=None):
-    """SNDR and peak |y1| (full scale) of each encoding at each tap, levels by taps."""
+
+def lanes(levels):
+    """The level and stored pattern of every lane, draws inside patterns inside levels.
+    Each lane has its own noise group, the same in both modes."""
+    return [(level, pattern) for level in levels for pattern in level.patterns for _ in range(D3T_DRAWS)]
+
+
+def analog_readings(model, levels):
+    """SNDR of the analog sine of every lane, and each lane's bits."""
+    chosen = lanes(levels)
+    u, slope = sine_lanes([level.amplitude_fs for level, _ in chosen], [p.phase_rad for _, p in chosen])
+    bits, _ = run_model(model, Stimulus(u=u, slope=slope, group=np.arange(len(chosen))), MODEL_SEED)
+    return record_sndr(bits)[0], bits
+
+
+def d3t_readings(model, levels):
+    """SNDR of the stored pattern of every lane at its level's tap, the largest |y1| in
+    full scale, and each lane's bits."""
+    chosen = lanes(levels)
     repeats = (WARMUP_CYCLES + PERIODS * BITS) // BITS
-    da = np.array([np.tile(2.0 * e.bits - 1.0, repeats) for e in encodings for _ in taps])
-    db = np.array([np.roll(lane, tap) for lane, tap in zip(da, [t for _ in encodings for t in taps])])
-    lanes = np.arange(len(encodings)) if group is None else np.asarray(group)
-    bits, peak = run_model(model, Stimulus(da=da, db=db, group=np.repeat(lanes, len(taps))), MODEL_SEED)
-    sndr = record_sndr(bits)[0].reshape(len(encodings), len(taps))
-    return sndr, peak.reshape(len(encodings), len(taps)) / model.reference_v
+    da = np.array([np.tile(2.0 * p.bits - 1.0, repeats) for _, p in chosen])
+    db = np.array([np.roll(lane, level.tap) for lane, (level, _) in zip(da, chosen)])
+    bits, peak = run_model(model, Stimulus(da=da, db=db, group=np.arange(len(chosen))), MODEL_SEED)
+    return record_sndr(bits)[0], float(peak.max() / model.reference_v), bits
+
+
+def d3t_figures(model, program):
+    """Mean D3T and analog SNDR of each level over its patterns and noise draws, the
+    largest |y1| in D3T mode, and both modes' first records at the last level.
+
+    The levels run in batches, so that the stimulus arrays stay near 100 MB.
+    """
+    d3t, analog, swing = [], [], 0.0
+    for first in range(0, len(program), LEVEL_BATCH):
+        batch = program[first:first + LEVEL_BATCH]
+        by_d3t, peak, d3t_bits = d3t_readings(model, batch)
+        by_analog, analog_bits = analog_readings(model, batch)
+        per_level = len(by_d3t) // len(batch)
+        d3t.extend(by_d3t.reshape(len(batch), per_level).mean(axis=1))
+        analog.extend(by_analog.reshape(len(batch), per_level).mean(axis=1))
+        swing = max(swing, peak)
+    last = -len(program[-1].patterns) * D3T_DRAWS
+    return np.array(d3t), np.array(analog), swing, (analog_bits[last], d3t_bits[last])
 
 
 def main():

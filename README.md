@@ -187,7 +187,7 @@ than 5 mV from zero, so that an input offset cannot rail a stage under mismatch.
 has no default parameter and fails without the extracted integrator1. With SIGNOFF_VIN it follows
 the transistor run at the same input and prints the agreement; without it, it prints
 the peak SNDR of an analog sine at 1 kHz and the largest difference between D3T and
-analog SNDR from -40 to -6 dBFS. The D3T search chose tap 3 at every corner in run N.
+analog SNDR from -40 to -6 dBFS, on the committed D3T test program (doc/datasheet.rst).
 Measured with `/usr/bin/time` outside signoff, on the header, netlists and .spiceinit
 that run N wrote (HOME set to its spice folder), a run without SIGNOFF_VIN took 77.4,
 79.8, 79.4 and 81.2 CPU-seconds (user and system) at tt, ss_cold, ss_hot and ff_hot, the
@@ -473,7 +473,8 @@ the Python packages (numpy, scipy, pytest) and calls it.
 | `netlist/` | integrator1, integrator2 and modulator as SPICE |
 | `layout/integrator1.tcl` | the drawn first integrator, a Magic script |
 | `rtl/stimulus.sv` | stimulus register, delay tap and mode control |
-| `python/cicselftest/` | stimulus encoder, DC mean, phase and wake-up measurements, the behavioural model, its characterisation and bench, the sine fit, the logic bench and the flow report |
+| `testprogram/d3t_sine.txt` | the D3T test program, written by `make program` (`python/cicselftest/testprogram.py`) |
+| `python/cicselftest/` | stimulus encoder, D3T test program generator, DC mean, phase and wake-up measurements, the behavioural model, its characterisation and bench, the sine fit, the logic bench and the flow report |
 | `flow/` | the test logic's OpenROAD flow script and its configuration |
 | `benches/` | ngspice testbenches, and the configurations of the runs kept out of CI |
 | `scripts/` | netlist check, register generator, layout picture, CPU measurement, datasheet plots |
