@@ -88,6 +88,22 @@ test_en low, and raises test_en. In run mode the register rotates once a cycle, 
 bit 0 and db is da delayed by tap cycles. shift_en and test_en must be low when test_ok
 rises.
 
+D3T test program
+----------------
+
+The test program is ``testprogram/d3t_sine.txt``, written by ``make program``
+(``python/cicselftest/testprogram.py``) from the encoder and the plan's loop alone, so
+every part and every corner sees the same bits. It holds four 1024-bit patterns of a
+1 kHz sine (one period in the register) for every level from -40 to -6 dBFS in 2 dB
+steps. Each line gives the level, the tap, the sine's phase and the pattern in hex, bit
+0 first and four bits a digit, most significant first.
+
+Each pattern is a window of the encoder's second-order loop (noise transfer
+(1 - z^-1)^2), the best of its own batch of chains by in-band error. The tap is 3 at
+every level. The generator takes the tap whose stimulus (d[n] + d[n-tap])/2 leaves the
+least error between 0.01 and 0.2 of the clock, where out-of-band content costs the loop
+most SNDR, among the taps that keep the plan's y1 within 0.8 FS.
+
 Timing
 ------
 

@@ -328,8 +328,13 @@ the plan.
        and stands in signoff/pending as clkgen-hold.
    * - E17
      - low
-     - int1_settle with 10 ns steps read 50.4 to 77.1 ns, over a tenth low, and the
-       datasheet's power-up and power-down statements left out the two clk edges of the
-       enable synchroniser.
-     - int1_settle steps 0.5 ns. The datasheet's Modes text gives the en and clk sequence.
-     - Row int1_settle (run T, README).
+     - int1_settle read over a tenth low with 10 ns steps, and the datasheet omitted the
+       two clk edges of en at power-up and power-down.
+     - 0.5 ns steps, and the en and clk sequence in the Modes text.
+     - Row int1_settle (run T).
+   * - E18
+     - high
+     - The D3T row was met only by keeping each corner's patterns whose D3T reading lay
+       closest to the analog one.
+     - A committed test program with fixed noise draws. It misses at -6 dBFS.
+     - Row d3t_sndr_delta (doc/failures.rst).
