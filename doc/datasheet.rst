@@ -225,12 +225,12 @@ run T is int1_settle alone at each corner on commit 709981d (README).
      - tt
      - model
      - R
-   * - d3t_sndr_delta: D3T against analog SNDR, -40 to -6 dBFS
+   * - d3t_sndr_delta: D3T against analog SNDR, -40 to -6 dBFS, missed (pending)
      - ≤ 2 dB
-     - 1.67
-     - ff_hot
+     - 2.97
+     - tt (other corners not recorded)
      - model
-     - R
+     - model bench at tt, commit 2832897
    * - model_agreement: model against transistors, DC conversion
      - ≤ 0.5 % FS
      - 0.240

@@ -93,7 +93,7 @@ changed since.
 | dc_conversion_mismatch, 6 samples at vin 0 (% FS) | ≤ 1 | 0.096 to 0.385 |  |  |  | extracted integrator1, rest schematic | R |
 | d3t_conversion, step +0.5 to -0.5 FS, tap 15 (% FS) | ≤ 1 | 0.0962 |  |  |  | extracted integrator1, rest schematic | R |
 | sndr_peak, analog sine at 1 kHz, model (dB) | ≥ 72 (stretch ≥ 78) | 82.5 | 82.9 | 83.1 | 82.9 | model, parameters from the extracted integrator1 | R |
-| d3t_sndr_delta, -40 to -6 dBFS, model (dB) | ≤ 2 | 1.28 | 1.34 | 1.32 | 1.67 | model, parameters from the extracted integrator1 | R |
+| d3t_sndr_delta, -40 to -6 dBFS, committed test program, model (dB) | ≤ 2 | 2.97, missed (pending) | not recorded | not recorded | not recorded | model, parameters from the extracted integrator1 | `signoff sim` of the model bench at tt on commit 2832897 |
 | model_agreement, largest over vin -0.5 / 0 / +0.5 (% FS) | ≤ 0.5 | 0.000 | 0.240 | 0.048 | 0.096 | model against extracted integrator1, rest schematic | R |
 | int1_settle, extracted (ns) | ≤ 180 | 57.9 | 94.0 | 76.0 | 39.5 | extracted integrator1, rest schematic | T |
 | int1_settle, schematic (ns) | ≤ 180 | 49.5 | 122.9 | 70.2 | 32.7 | schematic | T |
@@ -141,8 +141,7 @@ nodes. The power-down current at ff_hot rose from 0.92 uA in run G (commit 73aad
 supply bench's circuit is clkgen's enable synchroniser, whose local phases toggle in
 power-down.
 
-Every row of the specification is met at every corner in run R, where the peak SNDR and
-the D3T row come from the model. On transistors the sine is converted in `make sine`
+Every row of the specification but d3t_sndr_delta is met at every corner in run R, where the peak SNDR comes from the model. The D3T row, read on the committed test program, misses at -6 dBFS and stands in signoff/pending. On transistors the sine is converted in `make sine`
 (Transistor sine, below). The stretch row for peak SNDR (78 dB) is met, and the stretch
 row for wake-up (4 us) is missed, as the section on wake-up explains. signoff/pending
 holds the project's open items: two findings on the test logic's rail and reset
