@@ -129,7 +129,8 @@ and low at ff, unless the row names one corner. Source says where it comes from:
 extracted (integrator1 from its extraction, the rest from schematics), schematic, or
 model (the behavioural model with parameters from the same run's characterisation of
 the extracted integrator1). Run R is `.ci/run` on a clean clone of commit c048989, and
-run T is int1_settle alone at each corner on commit 709981d (README).
+run T is int1_settle alone at each corner on commit 709981d, and run U is `.ci/run` on a
+clean clone of commit 2832897 (README).
 
 .. list-table::
    :header-rows: 1
@@ -228,9 +229,9 @@ run T is int1_settle alone at each corner on commit 709981d (README).
    * - d3t_sndr_delta: D3T against analog SNDR, -40 to -6 dBFS, missed (pending)
      - ≤ 2 dB
      - 2.97
-     - tt (other corners not recorded)
+     - tt
      - model
-     - model bench at tt, commit 2832897
+     - U
    * - model_agreement: model against transistors, DC conversion
      - ≤ 0.5 % FS
      - 0.240

@@ -112,7 +112,7 @@ Results
 
 In run N (`.ci/run` on commit f97ef90, README) the model read a peak SNDR of 82.5 to
 83.3 dB over the four corners, at -6 to -4 dBFS. The D3T row misses at -6 dBFS on the
-committed test program, with 2.97 dB at tt, and stands in signoff/pending (doc/failures.rst).
+committed test program, with 2.18 to 2.97 dB over the corners in run U (README), and stands in signoff/pending (doc/failures.rst).
 The DC agreement with the
 transistors was 0 to 0.144% FS over the corners and inputs, and 0 to 0.048% FS over the
 six mismatch samples, whose offsets of -2.1 to 3.0 mV the model takes from the transistor

@@ -79,7 +79,10 @@ the last line was `SIGNOFF PASS modulator`.
 integrator1 is simulated from its extraction in every bench that instantiates it, the
 model's characterisation included, and every other block from its schematic (xschem
 leaf cells with the PDK's junction areas, SPICE levels above them, estimated wire loads
-between the blocks). Run T is `signoff sim signoff/integrator1.toml int1_settle --corner
+between the blocks). Run U is `bash .ci/run` on a clean clone of commit 2832897 under `env -i` with only PATH, an
+empty HOME and CI=true. It exited 0 with SIGNOFF PASS integrator1 and SIGNOFF OPEN
+modulator, whose one failing row, d3t_sndr_delta, is listed in signoff/pending, and took
+601 CPU-minutes (35,895 s user, 172 s system) and 2 h 1 min of wall time. Run T is `signoff sim signoff/integrator1.toml int1_settle --corner
 CORNER` and `signoff sim signoff/modulator.toml int1_settle --schematic --corner CORNER`,
 once for each corner, on the tree of commit 709981d, whose int1_settle deck limits the
 time step to 0.5 ns. Run H is `signoff sim signoff/modulator.toml ota1_loop
@@ -93,9 +96,9 @@ changed since.
 | dc_conversion_mismatch, 6 samples at vin 0 (% FS) | ≤ 1 | 0.096 to 0.385 |  |  |  | extracted integrator1, rest schematic | R |
 | d3t_conversion, step +0.5 to -0.5 FS, tap 15 (% FS) | ≤ 1 | 0.0962 |  |  |  | extracted integrator1, rest schematic | R |
 | sndr_peak, analog sine at 1 kHz, model (dB) | ≥ 72 (stretch ≥ 78) | 82.5 | 82.9 | 83.1 | 82.9 | model, parameters from the extracted integrator1 | R |
-| d3t_sndr_delta, -40 to -6 dBFS, committed test program, model (dB) | ≤ 2 | 2.97, missed (pending) | not recorded | not recorded | not recorded | model, parameters from the extracted integrator1 | `signoff sim` of the model bench at tt on commit 2832897 |
+| d3t_sndr_delta, -40 to -6 dBFS, committed test program, model (dB), missed (pending) | ≤ 2 | 2.97 | 2.55 | 2.18 | 2.36 | model, parameters from the extracted integrator1 | U |
 | model_agreement, largest over vin -0.5 / 0 / +0.5 (% FS) | ≤ 0.5 | 0.000 | 0.240 | 0.048 | 0.096 | model against extracted integrator1, rest schematic | R |
-| int1_settle, extracted (ns) | ≤ 180 | 57.9 | 94.0 | 76.0 | 39.5 | extracted integrator1, rest schematic | T |
+| int1_settle, extracted (ns) | ≤ 180 | 57.9 | 94.0 | 76.0 | 39.5 | extracted integrator1, rest schematic | T, U |
 | int1_settle, schematic (ns) | ≤ 180 | 49.5 | 122.9 | 70.2 | 32.7 | schematic | T |
 | ota1_gain, lower of p1 and p2, extracted (dB) | ≥ 60 | 67.6 | 65.7 | 67.1 | 66.0 | extracted integrator1, rest schematic | R |
 | ota1_gain, schematic (dB) | ≥ 60 | 67.6 | 65.7 | 67.1 | 66.0 | schematic | H |
