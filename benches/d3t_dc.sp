@@ -46,6 +46,9 @@ rdbdrv db_drv db 1k
 csdo sdo_drv 0 10f
 
 .csparam tstop={ten+157*tclk}
+* reltol 2e-3 and the default chgtol take 41% fewer time points than the sign-off
+* options, and moved no 128-cycle mean beyond its own scatter (README, CPU time)
+.option reltol=2e-3 chgtol=1e-14
 .control
 set num_threads=1
 save v(clk) v(dout) v(da) v(db) v(en) v(xmod.rst) v(xmod.p1) v(xmod.p2) v(xmod.p1d) v(xmod.p2d)

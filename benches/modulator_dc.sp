@@ -25,6 +25,9 @@ xmod vdd 0 inp inn refp refn clk en test da db dout clk_dig
 .csparam tstop={ten+151*tclk}
 .csparam mean_from={ten+23*tclk}
 .csparam mean_to={ten+151*tclk}
+* reltol 2e-3 and the default chgtol take 41% fewer time points than the sign-off
+* options, and moved no 128-cycle mean beyond its own scatter (README, CPU time)
+.option reltol=2e-3 chgtol=1e-14
 .control
 set num_threads=1
 save v(clk) v(dout) v(xmod.y1p) v(xmod.y1n) v(xmod.vg1p) v(xmod.vg1n) v(en) v(xmod.rst) v(xmod.p1) v(xmod.p2) v(xmod.p1d) v(xmod.p2d)

@@ -432,6 +432,30 @@ saved 8% of them, and dropping the 50 ns step limit cost 10% more. Three copies 
 same work run together took 55 to 72 CPU-seconds. The budget on a slow machine is
 listed in signoff/pending as ci-cpu-budget.
 
+The DC decks of the model bench (benches/modulator_dc.sp) and of d3t_dc set reltol =
+2e-3 and ngspice's default chgtol (1e-14 C) on an option line of their own, and every
+other bench keeps the sign-off options. Their figures are sinc² means of 128 bits,
+which any change in the bit sequence moves by a few tenths of a percent of full scale.
+Run W is `signoff sim signoff/modulator.toml model -j 6` and `signoff sim
+signoff/modulator.toml d3t_dc --corner tt` on the tree of commit bd3b90e with those option lines added, seven runs at
+once, against run U on the sign-off options and the same circuits:
+
+| Figure | Run U | Run W |
+|---|---|---|
+| Newton iterations, 18 DC runs | 5,504,148 | 3,383,314 |
+| Time points, 18 DC runs (rejected) | 1,276,694 (313,306) | 755,639 (166,436) |
+| dc_conversion, largest of 12 runs (% FS) | 0.240 (ss_cold, 0) | 0.240 (tt, -0.5 FS) |
+| dc_conversion_mismatch, 6 samples (% FS) | 0.096 to 0.385 | 0.096 to 0.385 |
+| model_agreement, largest of 12 runs (% FS) | 0.240 (ss_cold, 0) | 0.288 (tt, -0.5 FS) |
+| d3t_conversion (% FS) | 0.096 | 0.144 |
+| Reset cycles, rst pulses after the sequence | 3, none | 3, none |
+
+In run W the whole model bench took 15,352 CPU-seconds (15,297 s user and 55 s system),
+and the DC run at tt and +0.5 FS on the sign-off options took 917 s of analysis alone
+the same day. On this machine one DC run therefore costs 11 to 16 CPU-minutes, and the
+18 that the specification's DC rows need (three inputs at four corners and six mismatch
+samples) exceed the budget by themselves.
+
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on this machine, along with
