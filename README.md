@@ -82,7 +82,9 @@ leaf cells with the PDK's junction areas, SPICE levels above them, estimated wir
 between the blocks). Run U is `bash .ci/run` on a clean clone of commit 2832897 under `env -i` with only PATH, an
 empty HOME and CI=true. It exited 0 with SIGNOFF PASS integrator1 and SIGNOFF OPEN
 modulator, whose one failing row, d3t_sndr_delta, is listed in signoff/pending, and took
-601 CPU-minutes (35,895 s user, 172 s system) and 2 h 1 min of wall time. Run T is `signoff sim signoff/integrator1.toml int1_settle --corner
+601 CPU-minutes (35,895 s user, 172 s system) and 2 h 1 min of wall time. Run V is the
+same on commit 93ef176, whose DC decks loosen their own tolerances (CPU time), with the
+same verdicts and the same open row. Run T is `signoff sim signoff/integrator1.toml int1_settle --corner
 CORNER` and `signoff sim signoff/modulator.toml int1_settle --schematic --corner CORNER`,
 once for each corner, on the tree of commit 709981d, whose int1_settle deck limits the
 time step to 0.5 ns. Run H is `signoff sim signoff/modulator.toml ota1_loop
@@ -92,13 +94,13 @@ changed since.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|---|
-| dc_conversion, vin -0.5 / 0 / +0.5 (% FS) | ≤ 1 | 0.048 / 0.048 / 0.048 | 0.144 / 0.240 / 0.144 | 0.048 / 0.000 / 0.000 | 0.048 / 0.096 / 0.000 | extracted integrator1, rest schematic | R |
-| dc_conversion_mismatch, 6 samples at vin 0 (% FS) | ≤ 1 | 0.096 to 0.385 |  |  |  | extracted integrator1, rest schematic | R |
-| d3t_conversion, step +0.5 to -0.5 FS, tap 15 (% FS) | ≤ 1 | 0.0962 |  |  |  | extracted integrator1, rest schematic | R |
+| dc_conversion, vin -0.5 / 0 / +0.5 (% FS) | ≤ 1 | 0.240 / 0.048 / 0.048 | 0.096 / 0.000 / 0.000 | 0.048 / 0.048 / 0.000 | 0.144 / 0.048 / 0.096 | extracted integrator1, rest schematic | V |
+| dc_conversion_mismatch, 6 samples at vin 0 (% FS) | ≤ 1 | 0.096 to 0.385 |  |  |  | extracted integrator1, rest schematic | V |
+| d3t_conversion, step +0.5 to -0.5 FS, tap 15 (% FS) | ≤ 1 | 0.144 |  |  |  | extracted integrator1, rest schematic | V |
 | sndr_peak, analog sine at 1 kHz, model (dB) | ≥ 72 (stretch ≥ 78) | 82.5 | 82.9 | 83.1 | 82.9 | model, parameters from the extracted integrator1 | R |
-| d3t_sndr_delta, -40 to -6 dBFS, committed test program, model (dB), missed (pending) | ≤ 2 | 2.97 | 2.55 | 2.18 | 2.36 | model, parameters from the extracted integrator1 | U |
-| model_agreement, largest over vin -0.5 / 0 / +0.5 (% FS) | ≤ 0.5 | 0.000 | 0.240 | 0.048 | 0.096 | model against extracted integrator1, rest schematic | R |
-| int1_settle, extracted (ns) | ≤ 180 | 57.9 | 94.0 | 76.0 | 39.5 | extracted integrator1, rest schematic | T, U |
+| d3t_sndr_delta, -40 to -6 dBFS, committed test program, model (dB), missed (pending) | ≤ 2 | 2.97 | 2.55 | 2.18 | 2.36 | model, parameters from the extracted integrator1 | U, V |
+| model_agreement, largest over vin -0.5 / 0 / +0.5 (% FS) | ≤ 0.5 | 0.288 | 0.096 | 0.048 | 0.048 | model against extracted integrator1, rest schematic | V |
+| int1_settle, extracted (ns) | ≤ 180 | 57.9 | 94.0 | 76.0 | 39.5 | extracted integrator1, rest schematic | T, U, V |
 | int1_settle, schematic (ns) | ≤ 180 | 49.5 | 122.9 | 70.2 | 32.7 | schematic | T |
 | ota1_gain, lower of p1 and p2, extracted (dB) | ≥ 60 | 67.6 | 65.7 | 67.1 | 66.0 | extracted integrator1, rest schematic | R |
 | ota1_gain, schematic (dB) | ≥ 60 | 67.6 | 65.7 | 67.1 | 66.0 | schematic | H |
@@ -123,7 +125,7 @@ changed since.
 | test_isolation (mV, own) | ≤ 100 | 1.45 | 1.32 | 1.91 | 1.54 | schematic (no integrator1 in the bench) | R |
 | stimulus_isolation (mV, own) | ≤ 100 | 0.29 | 0.24 | 0.28 | 0.08 | schematic (no integrator1 in the bench) | R |
 | isolation_crossover (nA, own) | -100 to 100 | -43.9 | -30.0 | -25.9 | -57.5 | schematic (no integrator1 in the bench) | R |
-| sine_track, 2.5 kHz at -6 dBFS, 280 cycles, largest sinc² tracking error less the mean (% FS, own) | ≤ 0.2 at tt | 0.120 |  |  |  | extracted integrator1, rest schematic | R |
+| sine_track, 2.5 kHz at -6 dBFS, 280 cycles, largest sinc² tracking error less the mean (% FS, own) | ≤ 0.2 at tt | 0.120 |  |  |  | extracted integrator1, rest schematic | R, V |
 | subdcc_mismatch, 6 samples (%, own) | -0.9 to 0.9 | 0.030 to 0.084 |  |  |  | extracted integrator1, rest schematic | R |
 | fit_agreement, sine fit against FFT on synthetic records (dB) | ≤ 0.5 | 0.172 |  |  |  | Python on synthetic records | R |
 | logic_bench, failures | 0 | 0 |  |  |  | RTL in Icarus | R |
@@ -144,7 +146,7 @@ nodes. The power-down current at ff_hot rose from 0.92 uA in run G (commit 73aad
 supply bench's circuit is clkgen's enable synchroniser, whose local phases toggle in
 power-down.
 
-Every row of the specification but d3t_sndr_delta is met at every corner in run R, where the peak SNDR comes from the model. The D3T row, read on the committed test program, misses at -6 dBFS and stands in signoff/pending. On transistors the sine is converted in `make sine`
+Every row of the specification but d3t_sndr_delta is met at every corner in runs R and V, where the peak SNDR comes from the model. The D3T row, read on the committed test program, misses at -6 dBFS and stands in signoff/pending. On transistors the sine is converted in `make sine`
 (Transistor sine, below). The stretch row for peak SNDR (78 dB) is met, and the stretch
 row for wake-up (4 us) is missed, as the section on wake-up explains. signoff/pending
 holds the project's open items: two findings on the test logic's rail and reset
@@ -397,19 +399,25 @@ Run R (commit c048989, the step limit of 10 ns in every bench that runs clkgen, 
 counter's capacitors and the sine_track row) took 275.7 CPU-minutes (16,416 s user and
 124 s system) and 69 min 52 s of wall time, measured with `/usr/bin/time`, with
 `make sine` and `make mismatch` running two to five simulations beside it for most of
-the run. That is over the budget of 100 CPU-minutes, and it stands in signoff/pending
-as ci-cpu-budget. Since CPU time varies with the host and its load, the whole-modulator
-runs' counts, which do not, are these:
+the run. Run U took 601 CPU-minutes and run V 456 (27,228 s user and 159 s system, 1 h
+38 min of wall time), each with nothing else started on the machine. Both are over the
+budget of 100 CPU-minutes, which stands in signoff/pending as ci-cpu-budget. Since CPU
+time varies with the host and its load, the whole-modulator runs' counts, which do not,
+are these:
 
-| Run R | Runs | Newton iterations | Time points | Rejected |
+| Run | Runs | Newton iterations | Time points | Rejected |
 |---|---|---|---|---|
-| model bench DC runs (4 corners by 3 inputs, 6 mismatch samples) | 18 | 5,502,332 | 1,276,694 | 313,306 |
-| of which tt at +0.5 FS | 1 | 314,203 | 70,994 | 17,320 |
-| sine_track (350 cycles at tt) | 1 | 730,972 | 165,989 | 40,725 |
+| R and U, model bench DC runs (4 corners by 3 inputs, 6 mismatch samples) | 18 | 5,502,332 | 1,276,694 | 313,306 |
+| R and U, of which tt at +0.5 FS | 1 | 314,203 | 70,994 | 17,320 |
+| V, model bench DC runs | 18 | 3,381,508 | 755,639 | 166,436 |
+| V, of which tt at +0.5 FS | 1 | 189,043 | 41,708 | 9,260 |
+| R, U and V, sine_track (350 cycles at tt) | 1 | 730,972 | 165,989 | 40,725 |
 
-The tt +0.5 FS run took 282,873 Newton iterations and 60,374 time points with the 50 ns
-limit (table below), so the 10 ns limit costs 11% more iterations and 18% more time
-points there, as on the 1300-cycle runs of doc/failures.rst.
+In run V the 18 DC runs took 840 to 1,093 s of wall time each and sine_track 2,324 s, eight runs at
+once. The tt +0.5 FS run on the sign-off options took 282,873 Newton iterations and
+60,374 time points with the 50 ns limit (table below), so the 10 ns limit costs 11% more
+iterations and 18% more time points there, as on the 1300-cycle runs of
+doc/failures.rst.
 
 int1_settle limits its time step to 0.5 ns and stops six cycles after the enable. In run
 T it took 161 to 173 CPU-seconds a corner on the extraction and 106 to 111 on the
@@ -442,7 +450,7 @@ once, against run U on the sign-off options and the same circuits:
 
 | Figure | Run U | Run W |
 |---|---|---|
-| Newton iterations, 18 DC runs | 5,504,148 | 3,383,314 |
+| Newton iterations, 18 DC runs | 5,502,332 | 3,381,508 |
 | Time points, 18 DC runs (rejected) | 1,276,694 (313,306) | 755,639 (166,436) |
 | dc_conversion, largest of 12 runs (% FS) | 0.240 (ss_cold, 0) | 0.240 (tt, -0.5 FS) |
 | dc_conversion_mismatch, 6 samples (% FS) | 0.096 to 0.385 | 0.096 to 0.385 |
