@@ -46,8 +46,8 @@ rdbdrv db_drv db 1k
 csdo sdo_drv 0 10f
 
 .csparam tstop={ten+157*tclk}
-* reltol 2e-3 and the default chgtol take 41% fewer time points than the sign-off
-* options, and moved no 128-cycle mean beyond its own scatter (README, CPU time)
+* the tolerances of benches/modulator_dc.sp, where they cut the time points by 41%; here
+* the time points were not counted, and the error moved from 0.096 to 0.144% FS (README, CPU time)
 .option reltol=2e-3 chgtol=1e-14
 .control
 set num_threads=1

@@ -25,8 +25,8 @@ xmod vdd 0 inp inn refp refn clk en test da db dout clk_dig
 .csparam tstop={ten+151*tclk}
 .csparam mean_from={ten+23*tclk}
 .csparam mean_to={ten+151*tclk}
-* reltol 2e-3 and the default chgtol take 41% fewer time points than the sign-off
-* options, and moved no 128-cycle mean beyond its own scatter (README, CPU time)
+* reltol 2e-3 and the default chgtol: 41% fewer time points over the 18 DC runs than
+* the sign-off options, and no transistor mean moved by more than 0.29% FS (README, CPU time)
 .option reltol=2e-3 chgtol=1e-14
 .control
 set num_threads=1

@@ -225,8 +225,8 @@ cut's own runs are listed with them (F1 to F4).
      - At ff_hot and ngspice's default tolerances clkgen's reset counter flipped state
        between clock edges, so rst fell after one cycle and every ff_hot figure of the
        first cut came from a run whose reset sequence was not the design's.
-     - The counter is built from latch pairs on the non-overlapping phases, and every run
-       uses chgtol = 5e-15 C (doc/failures.rst). The enable synchroniser is four
+     - The counter is built from latch pairs on the non-overlapping phases, and every bench
+       but the two DC decks uses chgtol = 5e-15 C (doc/failures.rst, README). The enable synchroniser is four
        latches on local non-overlapping phases, the first two cleared by en low,
        with a MIM capacitor on each storage node, after the kit flip-flops passed en
        through in one edge.

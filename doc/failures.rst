@@ -102,8 +102,8 @@ the time step. With the default tolerance the count was then three at every corn
 at ff_hot the kit flip-flops of the enable synchroniser passed en through both stages on
 one edge, and phase 2 started half a cycle early. With chgtol = 5e-15 the wakeup bench
 reads three reset cycles and a first valid bit at 5.09 us at all four corners, and a
-20-cycle run at tt takes 33,376 Newton iterations instead of 47,895 at 1e-15. Every run
-uses 5e-15. int1_settle at ff_hot, which builds the modulator from its blocks in the
+20-cycle run at tt takes 33,376 Newton iterations instead of 47,895 at 1e-15. Every bench
+uses 5e-15, except the two DC decks, which later took the default (README, CPU time). int1_settle at ff_hot, which builds the modulator from its blocks in the
 deck, still starts phase 2 half a cycle early at 5e-15, and also at 3e-15 and 2e-15,
 with three reset cycles. At 1e-15 with the kit counter it did not.
 
@@ -414,3 +414,16 @@ counter storage nodes raised no stray rst. The counter's storage nodes now carry
 1.5 x 1.5 um MIM capacitor each, as the synchroniser's do, and both measures stand: the
 capacitors make a counter flip visible to the step control, and the step limit keeps
 the first step of a clock edge from following a step of 40 ns.
+
+Sign-off past the CI time limit
+-------------------------------
+
+CI stopped the sign-off of commit bd3b90e after 7200 s, in its planted faults. In run U
+the 18 DC runs of the model bench had taken about 400 of the 601 CPU-minutes. Their
+number and length are fixed by the specification's DC rows, so the DC decks of the model
+bench and of d3t_dc now set reltol = 2e-3 and the default chgtol on an option line of
+their own, which cut those 18 runs' time points by 41% (README, CPU time). The same
+options in the configuration's own line, which the characterisation shares, made the
+comparator ramp give non-monotonic decisions at tt, so the characterisation and every
+other bench keep the sign-off options. Run V then took 456 CPU-minutes, still over the
+budget of 100 (signoff/pending, ci-cpu-budget).

@@ -442,8 +442,14 @@ listed in signoff/pending as ci-cpu-budget.
 
 The DC decks of the model bench (benches/modulator_dc.sp) and of d3t_dc set reltol =
 2e-3 and ngspice's default chgtol (1e-14 C) on an option line of their own, and every
-other bench keeps the sign-off options. Their figures are sinc² means of 128 bits,
-which any change in the bit sequence moves by a few tenths of a percent of full scale.
+other bench keeps the sign-off options. Their figures are sinc² means of 128 bits on
+transistors (integrator1 extracted, the rest from schematics). Between runs U and V the
+transistor means moved by up to 0.29% FS, in both directions: the largest error at tt
+rose from 0.048 to 0.240% FS and the one at ss_cold fell from 0.240 to 0.096% FS. An
+earlier looser bound, trtol = 10 on commit c9fba61, moved the DC figure to 5.625% FS
+(doc/failures.rst, A looser time-step tolerance moves the DC figure). No such shift
+appeared in the 18 DC runs and the d3t_dc run of runs W and V, but the cause of that
+earlier shift was never traced.
 Run W is `signoff sim signoff/modulator.toml model -j 6` and `signoff sim
 signoff/modulator.toml d3t_dc --corner tt` on the tree of commit bd3b90e with those option lines added, seven runs at
 once, against run U on the sign-off options and the same circuits:
